@@ -1,4 +1,4 @@
-.subckt ramps vdd vss ramp_ref ramp_dac iref vref vcas rst_ramp cal samp az boost
+.subckt ramps vdd vss ramp_ref ramp_dac iref vref vcas rst_ramp ref_on samp az
 
 * ramp capacitors, 2 pF slices
 XCr0 ramp_ref vss cap_cmim w=36.5u l=36.5u  ; 10C of separate slices so each draws its own mismatch
@@ -23,13 +23,8 @@ XMrp rst_b rst_ramp vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMcr ramp_ref gate_r iref vss sg13_lv_nmos w=2u l=0.5u m=10  ; holds ramp_ref off the iref pin
 * reference branch on while calibrating, after the boost
 * During the boost vcas is still rising, and a cascode with its gate low would leave the bench's
-* reference current no path, so the pin stays parked until the boost ends.
-XMcn cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMcp cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMon1 ref_on cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; ref_on = cal and not boost
-XMon2 ref_on boost vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMop1 ref_on_mid cal_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMop2 ref_on boost ref_on_mid vdd sg13_lv_pmos w=1u l=0.13u
+* reference current no path, so the logic keeps the pin parked until the boost ends. ref_on comes
+* from one flop: a decode of two lines here glitched the park switch open with the cascode off.
 XMfn ref_off ref_on vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMfp ref_off ref_on vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMtn gate_r ref_on vcas vss sg13_lv_nmos w=0.5u l=0.13u

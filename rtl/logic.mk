@@ -3,9 +3,10 @@
 LOGIC_BUILD   := build/logic
 LOGIC_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC_RTL     := rtl/scout_bias_clock_gate.sv rtl/scout_bias_logic.sv
-LOGIC_PORTS   := vdd vss clk rst_n en recal gnt_ref gnt_dac \
-                 pwr boost cal rst_ramp az samp outsel rnd done fail \
-                 $(addprefix seg_,$(shell seq 0 30)) bin_0 bin_1 bin_2 $(addprefix code_,0 1 2 3 4 5 6 7)
+LOGIC_PORTS   := vdd vss clk rst_n en recal gnt_ref gnt_dac req_ref \
+                 pwr boost cal ref_on rst_ramp az samp rampsel outsel rnd done fail \
+                 $(addprefix seg_,$(shell seq 0 30)) bin_0 bin_1 bin_2 \
+                 $(addprefix gseg_,$(shell seq 0 30)) gbin_0 gbin_1 gbin_2 grnd $(addprefix code_,0 1 2 3 4 5 6 7)
 
 .PHONY: logic logic-smoke
 

@@ -7,18 +7,24 @@ module scout_bias_logic (
     input  logic        recal,
     input  logic        gnt_ref,
     input  logic        gnt_dac,
+    input  logic        req_ref,
     output logic        pwr,
     output logic        boost,
     output logic        cal,
+    output logic        ref_on,
     output logic        rst_ramp,
     output logic        az,
     output logic        samp,
+    output logic        rampsel,
     output logic        outsel,
     output logic        rnd,
     output logic        done,
     output logic        fail,
     output logic [30:0] seg,
     output logic [2:0]  bin,
+    output logic [30:0] gseg,
+    output logic [2:0]  gbin,
+    output logic        grnd,
     output logic [7:0]  code
 );
 
@@ -26,7 +32,8 @@ module scout_bias_logic (
   localparam int BoostCycles   = 20;
   localparam int ResetCycles   = 4;
   localparam int RampCycles    = 16;
-  localparam int FinishCycles  = 2;
+  localparam int FinishCycles  = 8;   // hand-over, line release, dump off, then the output loop settles
+  localparam int EarlyCycles   = 5;   // a reference comparator seen by this ramp count fired before 0.25 us
 
   typedef enum logic [2:0] {
     Sleep  = 3'd0,
@@ -66,14 +73,16 @@ module scout_bias_logic (
 
   // grant synchronisers, held clear outside the ramp phase
   state_t state;
-  logic ref_s1, ref_s2, dac_s1, dac_s2;
+  logic ref_s1, ref_s2, dac_s1, dac_s2, cmp_s1, cmp_s2;
   always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) {ref_s2, ref_s1, dac_s2, dac_s1} <= 4'b0000;
+    if (!rst_n) {ref_s2, ref_s1, dac_s2, dac_s1, cmp_s2, cmp_s1} <= 6'b000000;
     else begin
       ref_s1 <= gnt_ref && state == Ramp;
       dac_s1 <= gnt_dac && state == Ramp;
+      cmp_s1 <= req_ref && state == Ramp;
       ref_s2 <= ref_s1 && state == Ramp;
       dac_s2 <= dac_s1 && state == Ramp;
+      cmp_s2 <= cmp_s1 && state == Ramp;
     end
 
   // events
@@ -117,6 +126,13 @@ module scout_bias_logic (
         state_d = Ramp;
         count_d = '0;
       end
+      // the reference ramp never legally crosses before 0.33 us (0.4 V on 18 pF at 22 uA)
+      Ramp: if (cmp_s2 && count <= 6'(EarlyCycles)) timed_out_d = 1'b1;
+      default: ;
+    endcase
+
+    case (state)
+      PowerUp, Reset: ;
       // a grant up to RampCycles after the release is seen two edges later
       Ramp: if (granted || count == 6'(RampCycles + 1)) begin
         // timeout or dac ramp first: clear the trial bit
@@ -193,35 +209,55 @@ module scout_bias_logic (
     end
 
   // phase outputs, registered from the next state so that they never glitch
-  logic pwr_d, boost_d, cal_d, rst_ramp_d, az_d, samp_d, outsel_d, rnd_d, done_d;
+  // Each analog control is one flop, so no line that an analog block uses is a decode of two.
+  // The gate lines are seg or line; rnd rises a cycle before line falls so that grnd never dips.
+  logic pwr_d, boost_d, cal_d, ref_on_d, rst_ramp_d, az_d, samp_d, rampsel_d, outsel_d, rnd_d, line_d, done_d;
+  logic line;
   always_comb begin
     pwr_d      = 1'b1;
     boost_d    = 1'b0;
     cal_d      = 1'b0;
+    ref_on_d   = 1'b0;
     rst_ramp_d = 1'b0;
     az_d       = 1'b0;
     samp_d     = 1'b0;
+    rampsel_d  = 1'b0;
     outsel_d   = 1'b0;
     rnd_d      = 1'b0;
+    line_d     = 1'b0;
     done_d     = 1'b0;
     case (state_d)
       PowerUp: begin
         boost_d    = count_d < 6'(BoostCycles);
         cal_d      = 1'b1;
+        ref_on_d   = count_d >= 6'(BoostCycles);
         rst_ramp_d = 1'b1;
         az_d       = 1'b1;
         samp_d     = 1'b1;
+        rampsel_d  = 1'b1;
+        line_d     = 1'b1;
       end
       Reset: begin
         cal_d      = 1'b1;
+        ref_on_d   = 1'b1;
         rst_ramp_d = 1'b1;
         az_d       = count_d < 6'd2;
         samp_d     = count_d < 6'd3;
+        rampsel_d  = 1'b1;
+        line_d     = 1'b1;
       end
-      Ramp:   cal_d = 1'b1;
+      Ramp: begin
+        cal_d     = 1'b1;
+        ref_on_d  = 1'b1;
+        rampsel_d = 1'b1;
+        line_d    = 1'b1;
+      end
+      // hand-over: output on, then the unselected gates off the line, then the dump off
       Finish: begin
         outsel_d = 1'b1;
         rnd_d    = 1'b1;
+        line_d   = count_d == 6'd0;
+        cal_d    = count_d <= 6'd1;
       end
       Hold: begin
         outsel_d = 1'b1;
@@ -235,21 +271,27 @@ module scout_bias_logic (
       end
       // keep the bias generator and gate line up in sleep while a valid code is kept: a boosted
       // start leaves the line up to 5% off 2 us later at the corners, from the boost diode's
-      // threshold against the replica's
-      default: pwr_d = valid_d;
+      // threshold against the replica's; the rounding cell stays on the line with the code
+      default: begin
+        pwr_d = valid_d;
+        rnd_d = valid_d;
+      end
     endcase
   end
 
   always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) {pwr, boost, cal, rst_ramp, az, samp, outsel, rnd, done} <= '0;
-    else if (!rst_s2) {pwr, boost, cal, rst_ramp, az, samp, outsel, rnd, done} <= '0;
-    else {pwr, boost, cal, rst_ramp, az, samp, outsel, rnd, done}
-        <= {pwr_d, boost_d, cal_d, rst_ramp_d, az_d, samp_d, outsel_d, rnd_d, done_d};
+    if (!rst_n) {pwr, boost, cal, ref_on, rst_ramp, az, samp, rampsel, outsel, rnd, line, done} <= '0;
+    else if (!rst_s2) {pwr, boost, cal, ref_on, rst_ramp, az, samp, rampsel, outsel, rnd, line, done} <= '0;
+    else {pwr, boost, cal, ref_on, rst_ramp, az, samp, rampsel, outsel, rnd, line, done}
+        <= {pwr_d, boost_d, cal_d, ref_on_d, rst_ramp_d, az_d, samp_d, rampsel_d, outsel_d, rnd_d, line_d, done_d};
 
-  // array code: thermometer of the five msbs, binary lsbs
+  // array code: thermometer of the five msbs, binary lsbs; every cell on the gate line while searching
   always_comb
     for (int i = 0; i < 31; i++) seg[i] = trial[7:3] > 5'(i);
   assign bin  = trial[2:0];
+  assign gseg = seg | {31{line}};
+  assign gbin = bin | {3{line}};
+  assign grnd = rnd | line;
   assign code = kept;
   assign fail = failed;
 

@@ -5,10 +5,11 @@ module scout_bias_logic_tb;
   localparam real Period = 50.0;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, recal = 1'b0;
-  logic gnt_ref = 1'b0, gnt_dac = 1'b0;
-  logic pwr, boost, cal, rst_ramp, az, samp, outsel, rnd, done, fail;
-  logic [30:0] seg;
-  logic [2:0]  bin;
+  logic gnt_ref = 1'b0, gnt_dac = 1'b0, req_ref = 1'b0;
+  logic pwr, boost, cal, ref_on, rst_ramp, az, samp, rampsel, outsel, rnd, done, fail;
+  logic [30:0] seg, gseg;
+  logic [2:0]  bin, gbin;
+  logic        grnd;
   logic [7:0]  code;
 
   always #(Period / 2) clk = ~clk;
