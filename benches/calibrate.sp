@@ -9,12 +9,13 @@ Vdd vdd 0 pwl(0 0 50n {vdd})
 Iref iref 0 pwl(0 0 100n 0 150n 20u)
 Vrefsrc vref_src 0 pwl(0 0 50n {vdd-0.4})
 Ven en_src 0 pwl(0 0 200n 0 201n {vdd})
+Vrecal recal_src 0 0
 Vout out_src 0 pwl(0 0.4 13u 0.4 13.1u 0.8)
 Xdut vdd 0 iout iref vref clk rst_n en recal done fail code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 scout_bias
 
 .control
-save all
-tran 10n 11u uic
+save v(vdd) v(done) v(fail) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7) i(vsense) v(en)
+tran 10n 14.2u uic
 
 * the output as a receiver gets it: from done, then 3 us later, then after the step to 0.8 V
 meas tran t_en when v(en)={vdd/2} rise=1
@@ -37,8 +38,5 @@ meas tran code_4_end find v(code_4) at=14.1u
 meas tran code_5_end find v(code_5) at=14.1u
 meas tran code_6_end find v(code_6) at=14.1u
 meas tran code_7_end find v(code_7) at=14.1u
-set wr_singlescale
-set wr_vecnames
-wrdata calibrate_wave.txt i(vsense) v(done) v(xdut.xcore.vgate) v(xdut.xcore.sum) v(xdut.xcore.bias_loop) v(xdut.xcore.xarray.gate_30) v(xdut.xcore.xarray.gate_0) v(xdut.xcore.xarray.dump)
 .endc
 .end

@@ -65,16 +65,32 @@ def readout(values, supply_name):
 
 
 def calibrate(values, target):
+    """Error at 0.4 V read from done and at 0.8 V after the step, the worse of the two; and the output
+    at done against its value 3 us later."""
     errors = [(number(values, name) / target - 1) * 100 for name in ("i_low", "i_high")]
     done_us = (number(values, "t_done") - number(values, "t_en")) * 1e6
     if done_us <= 0:
         raise MeasureError(f"done at {done_us} us, not after enable")
-    return {"error_pct": worst(errors), "done_us": done_us, **readout(values, "supply_end")}
+    late = number(values, "i_late")
+    if late <= 0:
+        raise MeasureError("no output current 3 us after done")
+    return {"error_pct": worst(errors), "done_us": done_us,
+            "settle_pct": (number(values, "i_low") / late - 1) * 100, **readout(values, "supply_end")}
 
 
-def iref_open(values):
+def stuck_input(values):
+    """done and fail at the end of a run with a reference input missing or stuck."""
     supply = supply_volts(values, "supply_end")
     return {"done_flag": level(values, "done_end", supply), "fail": level(values, "fail_end", supply)}
+
+
+def recal(values, target):
+    """Error at the second done, after a recal pulse from the running circuit, and at the first."""
+    if number(values, "t_done") <= number(values, "t_recal"):
+        raise MeasureError("second done before the recal pulse")
+    return {"error_pct": (number(values, "i_done") / target - 1) * 100,
+            "first_error_pct": (number(values, "i_first") / target - 1) * 100,
+            **readout(values, "supply_end")}
 
 
 def window_mean(times, values, start, end):
@@ -461,6 +477,10 @@ def figures(kind, text, read=None):
     """Figures of one bench from its log; `read(name)` gives a data file that the deck wrote."""
     if kind == "calibrate":
         return calibrate(read_values(text), 2e-6)
+    if kind == "recal":
+        return recal(read_values(text), 2e-6)
+    if kind in ("iref_open", "vref_stuck"):
+        return stuck_input(read_values(text))
     if kind == "array_stability":
         if read is None:
             raise MeasureError("array_stability needs its data files array_loop_CASE.txt")
@@ -470,7 +490,7 @@ def figures(kind, text, read=None):
             raise MeasureError(f"{kind} needs its data file {DATA[kind]}")
         return globals()[kind](read_values(text), read(DATA[kind]))
     if kind in ("wakeup", "supply", "power", "ramp_errors", "ramp_leakage", "bias_dc", "comparator_delay",
-                "comparator_paths", "arbiter", "logic_cosim", "iref_open"):
+                "comparator_paths", "arbiter", "logic_cosim"):
         return globals()[kind](read_values(text))
     raise MeasureError(f"no measure named {kind}")
 

@@ -1,5 +1,5 @@
 * bench sources around one scout_bias, shared by the whole-circuit decks; each deck sets
-* vlogic, and supplies Vdd, Iref, vref_src, en_src and out_src itself
+* vlogic, and supplies Vdd, Iref, vref_src, en_src, recal_src and out_src itself
 
 * reference current's source impedance
 Rref iref 0 20meg
@@ -15,7 +15,6 @@ Rclk clk_src clk 200
 Vrst rst_src 0 pwl(0 0 100n 0 101n {vlogic})
 Rrst rst_src rst_n 200
 Ren en_src en 200
-Vrecal recal_src 0 0
 Rrecal recal_src recal 200
 
 * output into the receiver's mirror gate through 1 kOhm with 1 pF

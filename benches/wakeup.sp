@@ -10,6 +10,7 @@ Vdd vdd 0 pwl(0 0 50n {vdd})
 Iref iref 0 pwl(0 0 100n 0 150n 20u)
 Vrefsrc vref_src 0 pwl(0 0 50n {vdd-0.4})
 Ven en_src 0 pwl(0 0 200n 0 201n {vdd} 10.5u {vdd} 10.501u 0 11u 0 11.001u {vdd})
+Vrecal recal_src 0 0
 Vout out_src 0 {vout}
 Xdut vdd 0 iout iref vref clk rst_n en recal done fail code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 scout_bias
 

@@ -3,7 +3,7 @@
 XMsn steer_b steer vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMsp steer_b steer vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMgn gate_off gate_on vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMgp gate_off gate_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMgp gate_off gate_on vdd vdd sg13_lv_pmos w=0.15u l=2u  ; slow rise: the pull-down and guard wait until the gate switches are off, else they draw charge off the line through them
 .ends dac_driver
 
 .subckt dac_control vdd vss vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d booster_out cascode_drive

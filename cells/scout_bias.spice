@@ -103,10 +103,10 @@ Xlogic vdd vss clk rst_n en recal gnt_ref gnt_dac req_ref pwr boost cal ref_on r
 + gseg_15 gseg_16 gseg_17 gseg_18 gseg_19 gseg_20 gseg_21 gseg_22 gseg_23 gseg_24 gseg_25 gseg_26
 + gseg_27 gseg_28 gseg_29 gseg_30 gbin_0 gbin_1 gbin_2 grnd code_0 code_1 code_2 code_3 code_4
 + code_5 code_6 code_7
-* one threshold at mid-supply: a band between two thresholds reads as x, and an x clock
+* one threshold at mid-supply (vlogic, set by each deck): a band between two thresholds reads as x, and an x clock
 * edge clocks the flops twice; the bridges are referred to ground, so vss must be 0 V
 ain [clk rst_n en recal gnt_ref gnt_dac req_ref] [clk_d rst_n_d en_d recal_d gnt_ref_d gnt_dac_d req_ref_d] logic_in
-.model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+.model logic_in adc_bridge(in_low={0.5*vlogic} in_high={0.5*vlogic} rise_delay=10p fall_delay=10p)
 * icarus runs the rtl (make logic builds the vvp); ivlng fills the output ports in order
 acore [clk_d rst_n_d en_d recal_d gnt_ref_d gnt_dac_d req_ref_d] [pwr_d boost_d cal_d ref_on_d
 + rst_ramp_d az_d samp_d rampsel_d outsel_d rnd_d done_d fail_d seg_0_d seg_1_d seg_2_d seg_3_d
@@ -135,5 +135,5 @@ aout [pwr_d boost_d cal_d ref_on_d rst_ramp_d az_d samp_d rampsel_d outsel_d rnd
 + gseg_11 gseg_12 gseg_13 gseg_14 gseg_15 gseg_16 gseg_17 gseg_18 gseg_19 gseg_20 gseg_21 gseg_22
 + gseg_23 gseg_24 gseg_25 gseg_26 gseg_27 gseg_28 gseg_29 gseg_30 bin_0 bin_1 bin_2 gbin_0 gbin_1
 + gbin_2 grnd code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p input_load=1f)
+.model logic_out dac_bridge(out_low=0 out_high={vlogic} out_undef={0.5*vlogic} t_rise=100p t_fall=100p input_load=1f)
 .ends scout_bias_logic

@@ -32,7 +32,7 @@ module scout_bias_logic (
   localparam int BoostCycles   = 20;
   localparam int ResetCycles   = 4;
   localparam int RampCycles    = 16;
-  localparam int FinishCycles  = 8;   // hand-over, line release, dump off, then the output loop settles
+  localparam int FinishCycles  = 10;  // hand-over, line release, dump off once cascode A has its gate, then settling
   localparam int EarlyCycles   = 5;   // a reference comparator seen by this ramp count fired before 0.25 us
 
   typedef enum logic [2:0] {
@@ -252,12 +252,13 @@ module scout_bias_logic (
         rampsel_d = 1'b1;
         line_d    = 1'b1;
       end
-      // hand-over: output on, then the unselected gates off the line, then the dump off
+      // hand-over: output on, the unselected gates off the line a cycle later, and the dump off
+      // once the booster has charged cascode A's gate from vss (about 200 ns at 63 nA)
       Finish: begin
         outsel_d = 1'b1;
         rnd_d    = 1'b1;
         line_d   = count_d == 6'd0;
-        cal_d    = count_d <= 6'd1;
+        cal_d    = count_d <= 6'd4;
       end
       Hold: begin
         outsel_d = 1'b1;

@@ -19,33 +19,44 @@ def levels(code, fail=0, supply=1.2):
 
 
 def test_calibrate_known_answer():
-    text = log(i_low=2.02e-6, i_high=1.99e-6, t_en=200e-9, t_done=8.2e-6, **levels(121))
+    text = log(i_low=2.02e-6, i_late=2.0e-6, i_high=1.99e-6, t_en=200e-9, t_done=8.2e-6, **levels(121))
     result = measure.figures("calibrate", text)
     assert result["error_pct"] == pytest.approx(1.0)
     assert result["done_us"] == pytest.approx(8.0)
+    assert result["settle_pct"] == pytest.approx(1.0)
+
+
+def test_calibrate_settle_sign():
+    low = measure.figures("calibrate", log(i_low=1.98e-6, i_late=2.0e-6, i_high=2e-6, t_en=0, t_done=1e-6,
+                                           **levels(0)))
+    assert low["settle_pct"] == pytest.approx(-1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.figures("calibrate", log(i_low=2e-6, i_late=0, i_high=2e-6, t_en=0, t_done=1e-6, **levels(0)))
 
 
 @pytest.mark.parametrize("low, high, expected", [(2.06e-6, 1.98e-6, 3.0), (1.98e-6, 2.06e-6, 3.0),
                                                  (1.9e-6, 2.02e-6, -5.0), (2.02e-6, 1.9e-6, -5.0)])
 def test_calibrate_picks_worst_in_both_orders(low, high, expected):
-    text = log(i_low=low, i_high=high, t_en=0, t_done=1e-6, **levels(0))
+    text = log(i_low=low, i_late=2e-6, i_high=high, t_en=0, t_done=1e-6, **levels(0))
     assert measure.figures("calibrate", text)["error_pct"] == pytest.approx(expected)
 
 
 def test_calibrate_sign_is_kept():
-    text = log(i_low=1.0e-6, i_high=1.0e-6, t_en=0, t_done=1e-6, **levels(0))
+    text = log(i_low=1.0e-6, i_late=1.0e-6, i_high=1.0e-6, t_en=0, t_done=1e-6, **levels(0))
     assert measure.figures("calibrate", text)["error_pct"] == pytest.approx(-50.0)
 
 
 def test_calibrate_missing_or_garbled_fails():
     with pytest.raises(measure.MeasureError):
-        measure.figures("calibrate", log(i_low=2e-6, t_en=0, t_done=1e-6))
+        measure.figures("calibrate", log(i_low=2e-6, i_late=2e-6, t_en=0, t_done=1e-6))
     with pytest.raises(measure.MeasureError):
-        measure.figures("calibrate", log(i_low=2e-6, i_high="nan", t_en=0, t_done=1e-6))
+        measure.figures("calibrate", log(i_low=2e-6, i_high=2e-6, t_en=0, t_done=1e-6, **levels(0)))
     with pytest.raises(measure.MeasureError):
-        measure.figures("calibrate", log(i_low=2e-6, i_high="2e-6x", t_en=0, t_done=1e-6))
+        measure.figures("calibrate", log(i_low=2e-6, i_late=2e-6, i_high="nan", t_en=0, t_done=1e-6))
     with pytest.raises(measure.MeasureError):
-        measure.figures("calibrate", log(i_low=2e-6, i_high=2e-6, t_en=1e-6, t_done=0.5e-6))
+        measure.figures("calibrate", log(i_low=2e-6, i_late=2e-6, i_high="2e-6x", t_en=0, t_done=1e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.figures("calibrate", log(i_low=2e-6, i_late=2e-6, i_high=2e-6, t_en=1e-6, t_done=0.5e-6))
 
 
 PERIOD = 200e-9
@@ -175,7 +186,7 @@ def test_main_without_log_fails(tmp_path, monkeypatch):
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(log(i_low=2.0e-6, i_high=2.04e-6, t_en=0, t_done=5e-6, **levels(7)))
+    (tmp_path / "run.log").write_text(log(i_low=2.0e-6, i_late=2.0e-6, i_high=2.04e-6, t_en=0, t_done=5e-6, **levels(7)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["calibrate"]) == 0
     assert "error_pct = 2" in capsys.readouterr().out
@@ -220,6 +231,7 @@ def test_ramp_errors_missing_or_reversed_fails():
 def test_meas_lines_with_their_window_are_read():
     text = "t_en                =   2.00500e-07\nt_done = 8.2e-06\n" \
            "i_low               =  2.02e-06 from=  1.04e-05 to=  1.09e-05\ni_high = 1.99e-06 from= 1.18e-05 to= 1.23e-05\n" \
+           "i_late = 2.0e-06 from= 1.34e-05 to= 1.35e-05\n" \
            + log(**levels(0))
     result = measure.figures("calibrate", text)
     assert result["error_pct"] == pytest.approx(1.0)
@@ -228,14 +240,14 @@ def test_meas_lines_with_their_window_are_read():
 
 @pytest.mark.parametrize("code", [1, 128, 103, 121])
 def test_calibrate_reads_the_code_least_bit_first(code):
-    text = log(i_low=2e-6, i_high=2e-6, t_en=0, t_done=1e-6, **levels(code, fail=1, supply=1.08))
+    text = log(i_low=2e-6, i_late=2e-6, i_high=2e-6, t_en=0, t_done=1e-6, **levels(code, fail=1, supply=1.08))
     result = measure.figures("calibrate", text)
     assert result["code"] == code
     assert result["fail"] == 1
 
 
 def test_readout_undecided_missing_or_off_supply_fails():
-    base = dict(i_low=2e-6, i_high=2e-6, t_en=0, t_done=1e-6)
+    base = dict(i_low=2e-6, i_late=2e-6, i_high=2e-6, t_en=0, t_done=1e-6)
     undecided = {**levels(5), "code_2_end": 0.6}
     missing = {name: value for name, value in levels(5).items() if name != "code_7_end"}
     for values in (undecided, missing, levels(5, supply=0.5)):
@@ -613,3 +625,32 @@ def test_array_settle_unsettled_missing_or_garbled_fails():
                         reader({"array_settle_wave.txt": good.replace("i(vsense)", "i(vmeter)")}))
     with pytest.raises(measure.MeasureError):
         measure.figures("array_settle", values, reader({}))
+
+
+def test_vref_stuck_flags():
+    assert measure.figures("vref_stuck", log(supply_end=1.08, done_end=1.08, fail_end=1.07))["fail"] == 1
+    assert measure.figures("vref_stuck", log(supply_end=1.08, done_end=1.08, fail_end=0.0))["fail"] == 0
+    with pytest.raises(measure.MeasureError):
+        measure.figures("vref_stuck", log(supply_end=1.2, done_end=1.2, fail_end=0.6))
+
+
+def recal_log(first=2.0e-6, second=2.04e-6, t_recal=12e-6, t_done=20e-6):
+    return log(i_first=first, i_done=second, t_first=9e-6, t_recal=t_recal, t_done=t_done, **levels(121))
+
+
+def test_recal_known_answer_and_sign():
+    result = measure.figures("recal", recal_log())
+    assert result["error_pct"] == pytest.approx(2.0)
+    assert result["first_error_pct"] == pytest.approx(0.0)
+    assert result["code"] == 121
+    assert measure.figures("recal", recal_log(first=2.04e-6, second=1.9e-6))["error_pct"] == pytest.approx(-5.0)
+
+
+def test_recal_missing_or_reversed_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.figures("recal", recal_log(t_done=11e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.figures("recal", recal_log(second="nan"))
+    text = "\n".join(line for line in recal_log().split("\n") if not line.startswith("i_done"))
+    with pytest.raises(measure.MeasureError):
+        measure.figures("recal", text)
