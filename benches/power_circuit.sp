@@ -1,0 +1,35 @@
+power_circuit: the whole circuit with the logic co-simulated, its analog supply current and the logic's inputs
+.include header.spice
+.include cells.spice
+.include $ROOT/cells/scout_bias.spice
+.include $ROOT/benches/stimulus.inc
+* every source starts at zero and the supply ramps in 50 ns, so the run needs no operating point,
+* which fails for some mismatch samples at the slow corner
+.param vlogic={vdd}
+
+Vdd vdd_src 0 pwl(0 0 50n {vdd})
+Vsupply vdd_src vdd 0
+Iref iref 0 pwl(0 0 100n 0 150n 20u)
+Vrefsrc vref_src 0 pwl(0 0 50n {vdd-0.4})
+Ven en_src 0 pwl(0 0 200n 0 201n {vdd})
+Vrecal recal_src 0 0
+Vout out_src 0 {vout}
+Xdut vdd 0 iout iref vref clk rst_n en recal done fail code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 scout_bias
+
+.control
+option num_threads=1
+save v(en) v(done) i(vsupply) v(xdut.gnt_ref) v(xdut.gnt_dac) v(xdut.req_ref)
+tran 10n 12u uic
+
+* calibrating from the enable edge to done, hold from 1 us after done for 1 us, clock running
+meas tran t_en when v(en)={vdd/2} rise=1
+meas tran t_done when v(done)={vdd/2} rise=1
+let hold_start = t_done + 1u
+let hold_end = t_done + 2u
+meas tran i_cal avg i(vsupply) from=$&t_en to=$&t_done
+meas tran i_hold avg i(vsupply) from=$&hold_start to=$&hold_end
+set wr_singlescale
+set wr_vecnames
+wrdata logic_inputs.txt v(xdut.gnt_ref) v(xdut.gnt_dac) v(xdut.req_ref)
+.endc
+.end
