@@ -8,10 +8,10 @@ XMd dump steer_b unit_drain vss sg13_lv_nmos w=0.5u l=0.13u
 * The middle node is lifted by the guard once the pair is off, so the switch on the line sees its gate
 * below both terminals. A single off switch leaks 0.33 nA from the line at 85 C, which the replica
 * loses only in hold, where calibration cannot see it.
-XMg1 vgate gate_on line_mid vss sg13_lv_nmos w=0.15u l=0.13u
+XMg1 vgate gate_on line_mid vss sg13_lv_nmos w=0.23u l=0.13u
 XMg2 line_mid gate_on unit_gate vss sg13_lv_nmos w=0.15u l=0.13u
 XMgg vdd gate_off line_mid vss sg13_lv_nmos w=0.15u l=0.13u  ; guard follower, no pmos in the array
-XMgd unit_gate gate_off vss vss sg13_lv_nmos w=0.15u l=0.13u  ; unit held off
+XMgd unit_gate gate_off vss vss sg13_hv_nmos w=0.3u l=0.45u  ; unit held off; thick oxide, as a thin one leaks 0.2 nA off the line at 85 C while it is on the line
 XMgc vgate gate_off vgate vss sg13_lv_nmos w=0.15u l=0.13u
 .ends dac_switch
 

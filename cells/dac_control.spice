@@ -81,8 +81,11 @@ XMrn rampsel_b rampsel vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMrp rampsel_b rampsel vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMtbn gate_b rampsel cascode_drive vss sg13_lv_nmos w=0.5u l=0.13u
 XMtbp gate_b rampsel_b cascode_drive vdd sg13_lv_pmos w=0.5u l=0.13u
-* B's gate is let go at the hand-over and pulled down only with the dump, so B holds the sum node
-* while the booster charges A's gate from vss; a hard pull-down dropped the sum node 136 mV.
+* B's gate is let down at a unit's current at the hand-over, so the booster sees the sum node sag
+* and raises A's gate as B turns off; a hard pull-down dropped the sum node 136 mV, and a floating
+* gate left the booster no error to act on at the slow corner. The dump's edge clears it.
+XMsb gate_b rampsel_b handover_tail vss sg13_lv_nmos w=0.15u l=0.13u
+XMsu handover_tail vgate vss vss sg13_lv_nmos w=0.5u l=10u  ; one unit, 16 nA, under the booster's 63 nA slew
 XMpb gate_b cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMcn cal_b cal vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMcp cal_b cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u

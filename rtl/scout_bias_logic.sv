@@ -32,7 +32,7 @@ module scout_bias_logic (
   localparam int BoostCycles   = 20;
   localparam int ResetCycles   = 4;
   localparam int RampCycles    = 16;
-  localparam int FinishCycles  = 10;  // hand-over, line release, dump off once cascode A has its gate, then settling
+  localparam int FinishCycles  = 14;  // hand-over, line release, dump off once cascode A has its gate, then the line settles
   localparam int EarlyCycles   = 5;   // a reference comparator seen by this ramp count fired before 0.25 us
 
   typedef enum logic [2:0] {
