@@ -65,7 +65,7 @@ XM24 comparator_unit comparator_gate vdd vdd sg13_lv_pmos w=0.5u l=2u m=2
 * Its channel collapsing at the end of a calibration kicked the mirror gate 0.86 mV, and the loop took
 * 2 us to settle it. The pair's middle node is pulled to vss once it is off, so the switch on the
 * mirror gate sees its gate above both terminals and leaks nothing into it at 85 C.
-XMcs1 mirror_gate cal_low isolation_mid vdd sg13_lv_pmos w=0.15u l=0.13u
+XMcs1 mirror_gate cal_low isolation_mid vdd sg13_lv_pmos w=0.22u l=0.13u
 XMcs2 isolation_mid cal_low comparator_gate vdd sg13_lv_pmos w=0.15u l=0.13u
 XMcg isolation_mid cal_slow vss vss sg13_hv_nmos w=0.3u l=0.45u  ; thick oxide: a thin one leaks 1 nA off the mirror gate at 85 C while calibrating
 XMcd mirror_gate cal mirror_gate vdd sg13_lv_pmos w=0.15u l=0.13u  ; takes back XMcs1's channel charge
