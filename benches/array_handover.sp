@@ -57,7 +57,7 @@ Cw_vcas vcas 0 30f
 
 .control
 option num_threads=1
-save v(vgate) i(vsense) v(sum) v(bias_loop)
+save v(vgate) i(vsense)
 tran 5n 9u
 meas tran line_before avg v(vgate) from=5.8u to=6u
 meas tran line_release find v(vgate) at=6.29u
@@ -65,8 +65,7 @@ meas tran line_done find v(vgate) at=6.6u
 meas tran line_final avg v(vgate) from=8.8u to=9u
 meas tran iout_done avg i(vsense) from=6.6u to=6.7u
 meas tran iout_final avg i(vsense) from=8.8u to=9u
-set wr_singlescale
-set wr_vecnames
-wrdata handover_wave.txt v(vgate) i(vsense) v(sum) v(bias_loop)
+let settle = (iout_done / iout_final - 1) * 100
+echo "settle_pct = $&settle"
 .endc
 .end

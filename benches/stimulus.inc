@@ -9,8 +9,9 @@ Cref iref 0 0.5p
 Rvref vref_src vref 10k
 Cvref vref 0 1p
 
-* clock and controls through 200 Ohm, 1 ns edges
-Vclk clk_src 0 pulse(0 {vlogic} 25n 1n 1n 24n 50n)
+* clock and controls through 200 Ohm, 1 ns edges; the crossing runs move the clock period
+.param clock_period=50n
+Vclk clk_src 0 pulse(0 {vlogic} {clock_period/2} 1n 1n {clock_period/2-1n} {clock_period})
 Rclk clk_src clk 200
 Vrst rst_src 0 pwl(0 0 100n 0 101n {vlogic})
 Rrst rst_src rst_n 200

@@ -220,6 +220,79 @@ DNL loop lost its state
    bench sweeps one code value with a DC analysis and decodes its bits, which
    is also six times faster.
 
+Hand-over
+---------
+
+The second round of work made ``done`` mean a valid output. Figures are
+from ``signoff sim`` runs of ``array_handover`` (the array, its control and
+the bias generator at code 121) and of ``calibrate``, on the schematic.
+
+Output 12 to 20% low at done
+   When ``cal`` fell, the dump cascode turned off, the unselected units'
+   drains fell to vss and their channel charge came off the gate line, which
+   dipped 4.5 to 10.8 mV and took about 2 us to recover. Every cell now has
+   a gate switch: a series pair from the line, a guard that lifts the pair's
+   middle node once it is off, a hold-off device on the unit's gate and a
+   dummy on the line. The logic releases the unselected cells one cycle after
+   the hand-over, while the dump still holds their drains, and turns the dump
+   off four cycles later. The error at ``done`` fell to -1.3% at typ.
+
+Line dipped 0.45 mV when the cells were released
+   Both switches of each pair dumped their channel charge on the line, whose
+   capacitance is far larger than a unit's gate, and the half-size dummy took
+   back a third of it. Sizes were set against the bench: 0.15 um switches
+   with a 0.15 um dummy overshot by 0.19 mV, and a 0.23 um line switch now
+   leaves -0.06 to +0.07 mV over the corners.
+
+Sum node fell 136 mV at the hand-over
+   Cascode A's gate starts from vss and the booster charges it at 63 nA, so
+   when B's gate was pulled down at once both cascodes starved the sum node,
+   the selected units left saturation and the line dipped 0.9 mV. Letting B's
+   gate float left the booster no error to act on, and at the slow corner A
+   had not turned on 300 ns later. B's gate is now let down at one unit's
+   current, under the booster's slew, so the loop hands the current from B to
+   A within 200 ns at every corner; the dump's edge clears B's gate.
+
+Comparator bias kicked the mirror gate 0.86 mV
+   The comparator tap on the bias generator's mirror gate changed its channel
+   when ``cal`` fell, and the loop took about 2 us to settle the kick (-1% of
+   output at ``done``). The tap is isolated by a pmos series pair whose middle
+   node is pulled to vss after a delay, with a dummy (kick under 0.1 mV).
+
+Hold current differed from the calibration at 85 C
+   Thin-oxide off devices leak about 0.2 nA at 85 C at the fast corner. The
+   units' hold-off devices, on the line through the gate switches of every
+   cell while calibrating but of the selected cells only in hold, moved the
+   line 0.19 mV (+0.5%) between calibration and hold, and the isolation
+   pair's guard pulled the mirror gate 0.37 mV while calibrating. Both are
+   thick-oxide devices now; the line moves 0.01 mV between the two states.
+
+Output at done, after the fixes
+   ``array_handover`` reads the output 300 ns after the dump turns off
+   within 0.10% (slow), 0.02% (typ) and 0.13% (fast) of its value 2.5 us
+   later. ``done`` comes 14 cycles after the hand-over begins, which puts
+   enable to done at 8.83 us at typ and 9.13 us at slow.
+
+Reference and supply
+--------------------
+
+vref stuck at the supply passed as a good code
+   With ``vref`` at vdd both comparators fire as soon as their ramps leave
+   the supply, and the search ended at a wrong code with ``fail`` low. The
+   reference comparator's own output, synchronised, now sets ``fail`` when
+   it is seen by ramp count 5 (0.25 us): a legal reference ramp takes at
+   least 0.33 us (0.4 V on 18 pF at 22 uA), while a stuck one fires within
+   100 ns. The ``vref_stuck`` bench ends with ``fail`` high at typ.
+
+Supply row at 1.41% at slow
+   The bias generator's line sensitivity explained 0.47%. The rest came from
+   the bench: it read the output 1 us after each supply step, while the bias
+   loop was still settling, and the co-simulated logic drove its lines at the
+   corner's supply (1.08 V at slow) while the bench ran the circuit at 1.2 V.
+   The logic's bridges now follow the bench's logic supply, each supply
+   level is held 3.4 us, and the 1.2 V value is read from ``done``: 0.29% at
+   slow.
+
 Crossing runs
 -------------
 

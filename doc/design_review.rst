@@ -5,7 +5,9 @@ The plan was reviewed before design against the specification alone, by
 working concrete cases through it. Each fault below was shown with a failing
 case, and the plan was changed as the fix column says. Cases R1 to R7 come from
 the first review of the plan; cases S1 and S2 from a second reading of the plan
-and the specification. A covering run named here exists in the project unless
+and the specification. Cases L1 to L7 come from a review of the first
+transistor-level circuit, read as waveforms and run in cases that its benches
+skipped; cases P1 to P5 from a reading of the plan as revised after it. A covering run named here exists in the project unless
 the column says it is pending; pending items stand in ``signoff/pending``.
 
 .. list-table::
@@ -99,6 +101,105 @@ the column says it is pending; pending items stand in ``signoff/pending``.
        on ``ramp_dac``. The two comparators stay equal.
      - Row ``ramp_ratio`` (the ramps with both comparators and the array's
        cascode as loads).
+   * - L1
+     - When ``cal`` fell, the dump cascode turned off, the unselected units'
+       drains fell to vss and the gate line dipped 4.5 to 10.8 mV; the
+       output was 11.6 to 20.1% low at ``done`` and settled about 2 us later,
+       which the benches, reading 2.3 us after ``done``, did not see.
+     - high
+     - Every cell's gate is switched off the line at the hand-over by a
+       series pair with a guard, a charge-compensating dummy and a
+       thick-oxide hold-off device; cascode B's gate is let down at a unit's
+       current so that the booster takes over smoothly; the comparator bias
+       tap is isolated from the mirror gate; ``done`` waits 14 cycles.
+       Every whole-circuit bench reads the output from ``done``.
+     - Rows ``function_typ``, ``function_corners``, ``accuracy``, ``supply``
+       read at ``done``; row ``done_settled`` (output at ``done`` against
+       3 us later); block bench ``array_handover``.
+   * - L2
+     - A ``recal`` 2.5 us after ``done``: the boost drove the running
+       core's mirror gate near vdd, the core fell into its zero-current state
+       and the edge-kicked start-up never acted again (code 255 with ``fail``
+       at typ).
+     - high
+     - A start-up that senses the zero-current state whenever ``pwr`` is
+       high, and a boost that starts from a running core.
+     - Rows ``recal`` and ``recal_fail`` at every corner (whole circuit,
+       read at the second ``done``); the bias generator's restart bench.
+   * - L3
+     - The logic's 325 kit cells leaked 2.12 uA at the fast corner, so the
+       hold current came to about 4.1 uA.
+     - high
+     - The sequencer is powered down in hold behind a thick-oxide header;
+       a small always-on hold block keeps the code.
+     - Row ``hold_current`` at every corner, with the logic as kit cells.
+   * - L4
+     - The power bench stopped with 'timestep too small' at ``iref``; the
+       reference branch's enable was decoded in the ramps block from two
+       separately registered lines.
+     - high
+     - Every control line that an analog block uses comes from one flop
+       (``ref_on``, ``rampsel``); the power figures come from one command
+       bench (P5).
+     - Rows ``cal_power`` and ``hold_current`` in CI; CPU times in the
+       README.
+   * - L5
+     - ``vref`` at vdd: the search ended at code 47, -61%, with ``fail``
+       low.
+     - medium
+     - The reference comparator's own output, seen by ramp count 5
+       (0.25 us), sets ``fail``.
+     - Row ``vref_stuck`` at every corner; the logic's smoke bench cases.
+   * - L6
+     - The supply row read 1.41% at slow against 1.5%, with 0.47% explained
+       by the bias generator.
+     - medium
+     - The rest was the bench: it read the output 1 us after each supply
+       step, while the bias loop still settled, and drove the logic lines
+       at the corner's supply instead of the bench's. The bench now holds
+       each level 3.4 us and reads the 1.2 V value from ``done``.
+     - Row ``supply`` at every corner, read from ``done``.
+   * - L7
+     - The clock stopped for 5 us in a ramp: the search ended 8.5% low
+       with ``fail`` low.
+     - low
+     - The clock range is stated (19 to 21 MHz) and calibration needs it
+       uninterrupted; a stopped clock is not detected.
+     - Crossing runs at 19 and 21 MHz (``make crossings``).
+   * - P1
+     - A check on the first grant fails good parts: a DAC ramp legally
+       crosses at 0.24 us on a trial of 1.5 times the target.
+     - high
+     - The check times the reference comparator's own output.
+     - The logic's smoke bench case with a DAC-first grant at 0.24 us;
+       row ``vref_stuck``.
+   * - P2
+     - A lean single-domain logic still comes to 3.05 to 3.44 uA of hold
+       current at the fast corner.
+     - high
+     - Sequencer powered down in hold; the free clock reaches one gate's
+       input.
+     - Row ``hold_current`` at the fast corner.
+   * - P3
+     - Cutting the replica or stiffening the line pushes enable to done
+       past 10 us; gate switches on the segments alone leave up to seven
+       binary units changing state.
+     - high
+     - The 48-unit replica stays; every cell, binary and rounding included,
+       has its gate switch.
+     - Rows ``cal_time`` and ``done_settled`` at the slow corner.
+   * - P4
+     - ``done`` at 0.5% would break the supply row (1.81% at slow).
+     - high
+     - ``done`` once the output is within 0.1%.
+     - Rows ``supply`` and ``done_settled``.
+   * - P5
+     - The power bench with the logic as kit cells takes 38 to 83 minutes
+       a run.
+     - medium
+     - One command bench: the circuit co-simulated for the analog current,
+       then the logic's gate-level netlists alone through the same grants.
+     - Rows ``cal_power`` and ``hold_current``; CPU times in the README.
 
 Not shown as faults and left to the design: headroom of the bias generator's
 amplifier at 1.08 V, and of the comparator input at 0.68 V (removed by
