@@ -2,7 +2,10 @@
 
 LOGIC_BUILD   := build/logic
 LOGIC_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-LOGIC_RTL     := rtl/scout_bias_clock_gate.sv rtl/scout_bias_logic.sv
+LOGIC_RTL     := rtl/scout_bias_sequencer.sv rtl/scout_bias_hold.sv rtl/scout_bias_logic.sv
+# the kit's own models of the cells that the hold block instantiates
+LOGIC_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+                 $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 LOGIC_PORTS   := vdd vss clk rst_n en recal gnt_ref gnt_dac req_ref \
                  pwr boost cal ref_on rst_ramp az samp rampsel outsel rnd done fail \
                  $(addprefix seg_,$(shell seq 0 30)) bin_0 bin_1 bin_2 \
@@ -12,22 +15,23 @@ LOGIC_PORTS   := vdd vss clk rst_n en recal gnt_ref gnt_dac req_ref \
 
 logic: $(LOGIC_BUILD)/scout_bias_logic.vvp $(LOGIC_BUILD)/scout_bias_logic_gates.spice build/cells/arbiter.spice
 
-# co-simulation view for d_cosim
+# co-simulation view for d_cosim; Icarus says sorry for the timing checks in the kit's models
 $(LOGIC_BUILD)/scout_bias_logic.vvp: $(LOGIC_RTL) rtl/scout_bias_logic_cosim.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -s scout_bias_logic_cosim -o $@ $^
+	iverilog -g2012 -s scout_bias_logic_cosim -o $@ $(LOGIC_CELLS) $^ 2> $(LOGIC_BUILD)/cosim.iverilog.log \
+	    || { cat $(LOGIC_BUILD)/cosim.iverilog.log; exit 1; }
 
 # kit cells as blackboxes with the port order of their spice
 $(LOGIC_BUILD)/kit_cells.v: rtl/kit_spice.py
 	mkdir -p $(@D)
 	python3 rtl/kit_spice.py stubs $(LOGIC_STDCELL) $@
 
-# gate-level view
+# gate-level view: the hold block on vdd, the sequencer on vdd_seq, joined by the header
 $(LOGIC_BUILD)/scout_bias_logic_gates.spice: $(LOGIC_RTL) rtl/synth_logic.tcl rtl/kit_spice.py $(LOGIC_BUILD)/kit_cells.v
 	LOGIC_BUILD=$(LOGIC_BUILD) TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth_logic.log -c rtl/synth_logic.tcl > /dev/null
-	python3 rtl/kit_spice.py netlist $(LOGIC_STDCELL) $(LOGIC_BUILD)/scout_bias_logic_gates.yosys.sp $@ \
-	    scout_bias_logic scout_bias_logic_gates $(LOGIC_PORTS) > $(LOGIC_BUILD)/scout_bias_logic_gates.count
-	tail -n 1 $(LOGIC_BUILD)/scout_bias_logic_gates.count
+	python3 rtl/kit_spice.py logic $(LOGIC_STDCELL) $(LOGIC_BUILD)/scout_bias_logic_gates.yosys.sp $@ \
+	    $(LOGIC_PORTS) > $(LOGIC_BUILD)/scout_bias_logic_gates.count
+	grep ' cells, ' $(LOGIC_BUILD)/scout_bias_logic_gates.count
 
 # arbiter, kit-cell instances
 build/cells/arbiter.spice: cells/arbiter.sv rtl/synth_arbiter.tcl rtl/kit_spice.py $(LOGIC_BUILD)/kit_cells.v
@@ -40,7 +44,8 @@ build/cells/arbiter.spice: cells/arbiter.sv rtl/synth_arbiter.tcl rtl/kit_spice.
 # self-checking bench with a behavioural stand-in for the ramps
 $(LOGIC_BUILD)/scout_bias_logic_tb.vvp: $(LOGIC_RTL) tb/scout_bias_logic_tb.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -s scout_bias_logic_tb -o $@ $^
+	iverilog -g2012 -s scout_bias_logic_tb -o $@ $(LOGIC_CELLS) $^ 2> $(LOGIC_BUILD)/tb.iverilog.log \
+	    || { cat $(LOGIC_BUILD)/tb.iverilog.log; exit 1; }
 
 logic-smoke: $(LOGIC_BUILD)/scout_bias_logic_tb.vvp
 	vvp -n $< > $(LOGIC_BUILD)/smoke.log || { cat $(LOGIC_BUILD)/smoke.log; exit 1; }

@@ -3,10 +3,11 @@ yosys -import
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set build $::env(LOGIC_BUILD)
 
-# synthesis
-read_slang rtl/scout_bias_clock_gate.sv rtl/scout_bias_logic.sv --top scout_bias_logic
+# synthesis, one netlist a block; the hold block's boundary cells are kit instances
+read_verilog -lib $build/kit_cells.v
+read_slang rtl/scout_bias_sequencer.sv rtl/scout_bias_hold.sv rtl/scout_bias_logic.sv --top scout_bias_logic --keep-hierarchy
 hierarchy -top scout_bias_logic
-synth -top scout_bias_logic -flatten
+synth -top scout_bias_logic
 
 # kit cells
 dfflibmap -liberty $liberty
@@ -20,7 +21,6 @@ opt_clean -purge
 tee -o $build/scout_bias_logic_gates.stat stat -liberty $liberty
 
 # spice with the kit's port order
-read_verilog -lib $build/kit_cells.v
 check -assert
 setattr -mod -unset top scout_bias_logic
 write_spice -big_endian $build/scout_bias_logic_gates.yosys.sp

@@ -3,6 +3,8 @@
 module scout_bias_logic_tb;
 
   localparam real Period = 50.0;
+  // en or recal to the first phase: the header turns on, the reset lets go, the synchronisers fill
+  localparam int  WakeCycles = 8;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, recal = 1'b0;
   logic gnt_ref = 1'b0, gnt_dac = 1'b0, req_ref = 1'b0;
@@ -27,10 +29,14 @@ module scout_bias_logic_tb;
   endtask
 
   // analog stand-in: the array against a target code, answered after a delay
+  // By default both the reference comparator and the grant answer answer_cycles after the release.
+  // With ref_ns or dac_ns at zero or above, the reference comparator fires ref_ns after the release
+  // and a dac-first grant comes dac_ns after it.
   bit   watching = 1'b0;
   int   target = 100;
   int   answer_cycles = 9;
   bit   answer = 1'b1;
+  real  ref_ns = -1.0, dac_ns = -1.0;
   logic [7:0] trial;
   assign trial = {5'(count_ones(seg)), bin};
 
@@ -39,12 +45,27 @@ module scout_bias_logic_tb;
     for (int i = 0; i < 31; i++) count_ones += v[i];
   endfunction
 
-  always @(negedge rst_ramp) if (cal && answer) fork : race
+  function automatic real ref_delay();
+    return ref_ns >= 0.0 ? ref_ns : answer_cycles * Period + 7.0;
+  endfunction
+
+  function automatic real dac_delay();
+    return dac_ns >= 0.0 ? dac_ns : answer_cycles * Period + 7.0;
+  endfunction
+
+  always @(negedge rst_ramp) if (cal) fork : race
     begin
-      #(answer_cycles * Period + 7.0);
-      if (!rst_ramp && cal) begin
-        if (int'(trial) <= target) gnt_ref = 1'b1;
-        else gnt_dac = 1'b1;
+      #(ref_delay());
+      if (!rst_ramp && cal) req_ref = 1'b1;
+    end
+    begin
+      if (!answer) ;
+      else if (int'(trial) <= target) begin
+        #(ref_delay());
+        if (!rst_ramp && cal) gnt_ref = 1'b1;
+      end else begin
+        #(dac_delay());
+        if (!rst_ramp && cal) gnt_dac = 1'b1;
       end
     end
     begin
@@ -55,6 +76,7 @@ module scout_bias_logic_tb;
   always @(posedge rst_ramp or negedge cal) begin
     #3 gnt_ref = 1'b0;
     gnt_dac = 1'b0;
+    req_ref = 1'b0;
   end
 
   // trial code must be a thermometer
@@ -67,11 +89,12 @@ module scout_bias_logic_tb;
 
   // no unknown outputs once reset has been applied
   int unknowns = 0;
-  always @(clk) if (watching && ^({pwr, boost, cal, rst_ramp, az, samp, outsel, rnd,
-                                            done, fail, seg, bin, code}) === 1'bx) begin
-    if (unknowns == 0) $display("unknown output at %0t: %b %b %b %b", $time,
-                                {pwr, boost, cal, rst_ramp, az, samp, outsel, rnd, done, fail},
-                                seg, bin, code);
+  always @(clk) if (watching && ^({pwr, boost, cal, ref_on, rst_ramp, az, samp, rampsel, outsel,
+                                            rnd, done, fail, seg, bin, gseg, gbin, grnd,
+                                            code}) === 1'bx) begin
+    if (unknowns == 0) $display("unknown output at %0t: %b %b %b %b %b", $time,
+                                {pwr, boost, cal, ref_on, rst_ramp, az, samp, rampsel, outsel, rnd,
+                                 done, fail}, seg, gseg, bin, code);
     unknowns++;
   end
 
@@ -94,7 +117,15 @@ module scout_bias_logic_tb;
 
   // gated clock edges, counted while holding
   int gated_edges = 0;
-  always @(posedge dut.gclk) gated_edges++;
+  always @(posedge dut.seq_clk) gated_edges++;
+
+  // the sequencer is off, its lines clamped low, and the clock stopped at its input gate
+  task automatic check_off(input string name);
+    check(dut.seq_sleep && !dut.seq_rst_n && !dut.seq_clk && !dut.wake,
+          {name, ": sequencer powered down"});
+    check(!boost && !cal && !ref_on && !rst_ramp && !az && !samp && !rampsel && gseg == seg,
+          {name, ": sequencer lines clamped low"});
+  endtask
 
   task automatic cycles(input int n);
     repeat (n) @(posedge clk);
@@ -121,7 +152,7 @@ module scout_bias_logic_tb;
     #7 recal = 1'b1;
     cycles(2);
     #7 recal = 1'b0;
-    cycles(4);
+    cycles(WakeCycles);
     check(cal && !done, {name, ": search started"});
     wait_done(400, took);
     #1;
@@ -136,6 +167,26 @@ module scout_bias_logic_tb;
 
   int took, edges_before;
   realtime t_en;
+
+  // a search with the reference comparator and the grants at set times after each release
+  task automatic timed_search(input int to, input real ref_at, input real dac_at, input bit expect_fail,
+                              input string name);
+    target = to;
+    ref_ns = ref_at;
+    dac_ns = dac_at;
+    #7 recal = 1'b1;
+    cycles(1);
+    #7 recal = 1'b0;
+    cycles(WakeCycles);
+    check(cal && !done, {name, ": search started"});
+    wait_done(400, took);
+    #1;
+    check(done && fail == expect_fail, $sformatf("%s: done %0d fail %0d code %0d", name, done, fail,
+                                                 code));
+    if (!expect_fail) check(code == 8'(to), $sformatf("%s: code %0d", name, code));
+    ref_ns = -1.0;
+    dac_ns = -1.0;
+  endtask
 
   initial begin
     // reset
@@ -156,20 +207,26 @@ module scout_bias_logic_tb;
     check(first_release - pwr_rise > 43.9 * Period && first_release - pwr_rise < 44.1 * Period,
           "power-up 40 cycles and reset 4 before the first release");
     check(releases == 8, $sformatf("eight ramp releases, saw %0d", releases));
-    // 2 sync + up to 1 edge + 30 + 8 x (4 + 9 + 3) + 2
-    check($realtime - t_en < 175 * Period && $realtime - t_en > 165 * Period,
+    // wake-up + power-up + 8 x (4 + 9 + 3) + finish
+    check($realtime - t_en > (dut.sequencer.PowerUpCycles + 128 + dut.sequencer.FinishCycles) * Period
+          && $realtime - t_en < (dut.sequencer.PowerUpCycles + 128 + dut.sequencer.FinishCycles + WakeCycles) * Period,
           $sformatf("enable to done %0.0f ns", $realtime - t_en));
 
-    // clock stopped while holding
+    // clock stopped and sequencer off while holding
+    cycles(6);
+    check_off("hold");
     edges_before = gated_edges;
     cycles(40);
     check(gated_edges == edges_before, "gated clock stopped after done");
-    check(done && code == 100, "code held");
+    check(done && code == 100 && trial == 100 && outsel && rnd && pwr, "code held");
 
     // sleep and wake with the valid code
     pulse_en(1'b0);
-    cycles(4);
+    cycles(WakeCycles);
     check(pwr && !done && !cal && !boost && !outsel && code == 100, "sleep: bias kept up with the valid code, output off");
+    cycles(6);
+    check_off("sleep");
+    check(trial == 100 && rnd, "sleep: code and rounding cell kept on the line");
     edges_before = gated_edges;
     cycles(40);
     check(gated_edges == edges_before, "gated clock stopped in sleep");
@@ -177,12 +234,12 @@ module scout_bias_logic_tb;
     target = 30;
     pulse_en(1'b1);
     t_en = $realtime;
-    cycles(4);
+    cycles(WakeCycles);
     check(pwr && !boost && outsel && rnd && !cal && !done, "wake: no boost, no search");
     check(trial == 100, "wake: kept code applied at once");
     wait_done(60, took);
     check(done && !fail && code == 100 && releases == 0, "wake: done without a search");
-    check($realtime - t_en > 40 * Period && $realtime - t_en < 44 * Period,
+    check($realtime - t_en > dut.sequencer.PowerUpCycles * Period && $realtime - t_en < (dut.sequencer.PowerUpCycles + WakeCycles) * Period,
           $sformatf("wake: done after %0.0f ns", $realtime - t_en));
 
     // recal long after done
@@ -190,7 +247,7 @@ module scout_bias_logic_tb;
     #7 recal = 1'b1;
     cycles(1);
     #7 recal = 1'b0;
-    cycles(6);
+    cycles(WakeCycles);
     check(cal && pwr, "recal starts a search");
     wait_done(400, took);
     check(done && !fail && code == 30, $sformatf("recal: new code %0d", code));
@@ -203,12 +260,14 @@ module scout_bias_logic_tb;
     cycles(80);
     check(cal && !done, "second search running");
     pulse_en(1'b0);
-    cycles(4);
+    cycles(WakeCycles);
     check(!pwr && !cal && !done, "en falling mid-search sleeps");
     check(code == 30, "aborted search keeps the old code");
+    cycles(6);
+    check_off("after an aborted search");
     target = 77;
     pulse_en(1'b1);
-    cycles(5);
+    cycles(WakeCycles);
     check(cal, "en after an aborted search calibrates");
     wait_done(400, took);
     check(done && !fail && code == 77, $sformatf("after abort: code %0d", code));
@@ -226,7 +285,7 @@ module scout_bias_logic_tb;
     cycles(5);
     target = 3;
     pulse_en(1'b1);
-    cycles(5);
+    cycles(WakeCycles);
     check(cal, "en after a failed search calibrates");
     wait_done(400, took);
     check(done && !fail && code == 3, "search after a failure");
@@ -240,6 +299,14 @@ module scout_bias_logic_tb;
     calibrate(1, 9, 0, 1, "target 1");
     calibrate(254, 9, 0, 254, "target 254");
 
+    // the reference comparator's own output: 0.33 us is the shortest legal reference ramp, and a
+    // dac ramp may legally cross first at 0.24 us; vref at the supply fires it at the release
+    timed_search(100, 360.0, 240.0, 0, "dac first at 0.24 us, reference at 0.36 us");
+    timed_search(180, 330.0, 240.0, 0, "reference at 0.33 us");
+    timed_search(47, 0.0, -1.0, 1, "vref stuck at the supply");
+    timed_search(47, 100.0, -1.0, 1, "reference at 0.1 us");
+    calibrate(150, 9, 0, 150, "search after the early reference");
+
     // recal while en is low is ignored
     pulse_en(1'b0);
     cycles(5);
@@ -248,6 +315,7 @@ module scout_bias_logic_tb;
     #7 recal = 1'b0;
     cycles(10);
     check(!cal && !done && !outsel, "recal ignored while asleep");
+    check_off("recal while asleep");
 
     // reset clears the kept code: the next en calibrates
     #10 rst_n = 1'b0;
@@ -257,7 +325,7 @@ module scout_bias_logic_tb;
     cycles(5);
     target = 128;
     pulse_en(1'b1);
-    cycles(5);
+    cycles(WakeCycles);
     check(cal, "en after reset calibrates");
     wait_done(400, took);
     check(done && !fail && code == 128, "search after reset");

@@ -1,0 +1,134 @@
+`timescale 1ns / 1ps
+
+// Always on. The gates at the boundary, the clock input and the wake flag are kit cells, so that
+// synthesis keeps their structure: a clamp must not put an inverter on an input that floats while
+// the sequencer is off.
+module scout_bias_hold (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        recal,
+
+    // sequencer, floating while its supply is off
+    input  logic        boost_n,
+    input  logic        cal_n,
+    input  logic        ref_on_n,
+    input  logic        rst_ramp_n,
+    input  logic        az_n,
+    input  logic        samp_n,
+    input  logic        rampsel_n,
+    input  logic        line_n,
+    input  logic [7:0]  trial,
+    input  logic        use_trial,
+    input  logic        keep,
+    input  logic        pwr_next,
+    input  logic        outsel_next,
+    input  logic        rnd_next,
+    input  logic        done_next,
+    input  logic        fail_next,
+    input  logic        sleep,
+    input  logic        clear,
+    output logic        seq_clk,
+    output logic        seq_rst_n,
+    output logic        seq_sleep,
+    output logic        wake,
+
+    output logic        pwr,
+    output logic        boost,
+    output logic        cal,
+    output logic        ref_on,
+    output logic        rst_ramp,
+    output logic        az,
+    output logic        samp,
+    output logic        rampsel,
+    output logic        outsel,
+    output logic        rnd,
+    output logic        done,
+    output logic        fail,
+    output logic [30:0] seg,
+    output logic [2:0]  bin,
+    output logic [30:0] gseg,
+    output logic [2:0]  gbin,
+    output logic        grnd,
+    output logic [7:0]  code
+);
+
+  // clock input
+  // In hold the free clock reaches only this gate, on the input nearest vss, whose drain then
+  // stays at vss; everything after it is still.
+  logic run, seq_power;
+  assign run = wake | seq_power;
+  sg13g2_and2_1 clock_input (.X(seq_clk), .A(run), .B(clk));
+
+  // wake flag: set by an en change while the sequencer is off, or by recal while enabled
+  // An a21o fed back on itself is a set-dominant latch, so a new event is never lost to the clear.
+  logic wake_set, wake_hold, clear_off;
+  assign wake_set  = rst_n & (((en ^ done) & seq_sleep) | (recal & en));
+  assign wake_hold = rst_n & clear_off;
+  sg13g2_a21o_1 wake_latch (.X(wake), .A1(wake), .A2(wake_hold), .B1(wake_set));
+
+  // header and sequencer reset
+  // The header turns on at a falling edge and the reset lets go at the next rising edge, half a
+  // cycle later; at power-down the reset and the clamps come first, the header half a cycle after,
+  // and the clock stops with that falling edge.
+  logic sleep_off;
+  always_ff @(negedge seq_clk or negedge rst_n)
+    if (!rst_n) seq_power <= 1'b0;
+    else        seq_power <= wake | seq_rst_n;
+  assign seq_sleep = ~seq_power;
+
+  always_ff @(posedge seq_clk or negedge rst_n)
+    if (!rst_n) seq_rst_n <= 1'b0;
+    else        seq_rst_n <= seq_power & sleep_off;
+
+  // clamps
+  // Lines that leave the logic are low in hold: a nor3 of the sequencer's inverted flop and the
+  // isolation twice, so two off pmos in series set its leakage. Internal signals are high in hold:
+  // a nand2 with the release low, whose two off nmos in series leak least.
+  logic       isolate;
+  logic [7:0] phase, phase_n;
+  assign isolate = ~seq_rst_n;
+  assign phase_n = {line_n, rampsel_n, samp_n, az_n, rst_ramp_n, ref_on_n, cal_n, boost_n};
+  for (genvar i = 0; i < 8; i++) begin : clamp_phase
+    sg13g2_nor3_1 clamp (.Y(phase[i]), .A(phase_n[i]), .B(isolate), .C(isolate));
+  end
+
+  logic       line;
+  assign {line, rampsel, samp, az, rst_ramp, ref_on, cal, boost} = phase;
+
+  logic [7:0]  trial_off;
+  logic [8:0]  command, command_off;
+  assign command = {clear, sleep, keep, use_trial, pwr_next, outsel_next, rnd_next, done_next, fail_next};
+  for (genvar i = 0; i < 8; i++) begin : clamp_trial
+    sg13g2_nand2_1 clamp (.Y(trial_off[i]), .A(trial[i]), .B(seq_rst_n));
+  end
+  for (genvar i = 0; i < 9; i++) begin : clamp_command
+    sg13g2_nand2_1 clamp (.Y(command_off[i]), .A(command[i]), .B(seq_rst_n));
+  end
+
+  logic use_off, keep_off, pwr_off, outsel_off, rnd_off, done_off, fail_off;
+  assign {clear_off, sleep_off, keep_off, use_off, pwr_off, outsel_off, rnd_off, done_off, fail_off}
+      = command_off;
+
+  // held lines, loaded on every edge while the sequencer runs
+  always_ff @(posedge seq_clk or negedge rst_n)
+    if (!rst_n) {pwr, outsel, rnd, done, fail} <= '0;
+    else if (seq_rst_n) {pwr, outsel, rnd, done, fail} <= ~{pwr_off, outsel_off, rnd_off, done_off, fail_off};
+
+  // kept code, open for the cycle after Finish while the decoder still reads the trial code
+  logic [7:0] kept, selected;
+  always_latch
+    if (!rst_n)         kept = '0;
+    else if (!keep_off) kept = ~trial_off;
+
+  // array code: thermometer of the five msbs, binary lsbs; every cell on the gate line while searching
+  assign selected = use_off ? kept : ~trial_off;
+  always_comb
+    for (int i = 0; i < 31; i++) seg[i] = selected[7:3] > 5'(i);
+  assign bin  = selected[2:0];
+  assign gseg = seg | {31{line}};
+  assign gbin = bin | {3{line}};
+  assign grnd = rnd | line;
+  assign code = kept;
+
+endmodule
