@@ -167,7 +167,7 @@ def convert_logic(kit, source, out, ports):
             lines.append(f"{block_instance} {supply} vss {' '.join(nets)} {name}")
         if sleep_net is None:
             sys.exit("kit_spice: no seq_sleep on the hold block")
-        lines.append(f"Xheader vdd vdd_seq {sleep_net} seq_header")
+        lines.append(f"Xheader vdd vss vdd_seq {sleep_net} seq_header")
         spice.write(f"* scout_bias_logic_gates: {total_cells} kit cells, {total_devices} transistors and the header\n")
         spice.write(f".subckt scout_bias_logic_gates {' '.join(ports)}\n")
         spice.write("\n".join(lines) + "\n")

@@ -116,17 +116,34 @@ module scout_bias_hold (
     else if (seq_rst_n) {pwr, outsel, rnd, done, fail} <= ~{pwr_off, outsel_off, rnd_off, done_off, fail_off};
 
   // kept code, open for the cycle after Finish while the decoder still reads the trial code
+  // The reset opens the latch while the clamped trial code is zero, so no gate sits on its input.
   logic [7:0] kept, selected;
   always_latch
-    if (!rst_n)         kept = '0;
-    else if (!keep_off) kept = ~trial_off;
+    if (!keep_off || !rst_n) kept = ~trial_off;
 
   // array code: thermometer of the five msbs, binary lsbs; every cell on the gate line while searching
-  assign selected = use_off ? kept : ~trial_off;
-  always_comb
-    for (int i = 0; i < 31; i++) seg[i] = selected[7:3] > 5'(i);
+  // Each steering and gate-line output is one o21ai fed by a predecode of the top two and the next
+  // three bits; synthesis made them of nand2 gates whose two off pmos in parallel leak twice as much.
+  logic [1:0] high;
+  logic [2:0] low;
+  logic [3:0] above_n, equal_n, above_line_n;
+  logic [7:0] low_above_n;
+  assign selected    = use_off ? kept : ~trial_off;
+  assign {high, low} = selected[7:3];
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      above_n[k]      = !(high > 2'(k));
+      equal_n[k]      = high != 2'(k);
+      above_line_n[k] = !(high > 2'(k) || line);
+    end
+    for (int j = 0; j < 8; j++) low_above_n[j] = !(low > 3'(j));
+  end
+
+  for (genvar i = 0; i < 31; i++) begin : decode
+    sg13g2_o21ai_1 steer (.Y(seg[i]), .A1(equal_n[i / 8]), .A2(low_above_n[i % 8]), .B1(above_n[i / 8]));
+    sg13g2_o21ai_1 gate (.Y(gseg[i]), .A1(equal_n[i / 8]), .A2(low_above_n[i % 8]), .B1(above_line_n[i / 8]));
+  end
   assign bin  = selected[2:0];
-  assign gseg = seg | {31{line}};
   assign gbin = bin | {3{line}};
   assign grnd = rnd | line;
   assign code = kept;
