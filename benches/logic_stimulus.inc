@@ -1,8 +1,8 @@
 * logic inputs for logic_power: reset, enable, and the grants and reference comparator of a search
-* that ends at code 100 with the 20 MHz bench clock, then 2.3 us of hold until stop_time. The dac
+* that ends at code 100 with the 20 MHz bench clock, then 1.5 us of hold until stop_time. The dac
 * ramp crosses first 307 ns after a release when the trial code is above 100, the reference ramp
 * 367 ns after it; each answer falls 3 ns after the ramps are reset or cal falls.
-.param stop_time=10.5u
+.param stop_time=9.7u
 Vrst_n rst_n_src 0 pwl(0 0 100n 0 101n {vdd})
 Ven en_src 0 pwl(0 0 200n 0 201n {vdd})
 Vrecal recal_src 0 0
