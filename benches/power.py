@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, number, read_values, table  # noqa: E402
 
 INPUTS = ("gnt_ref", "gnt_dac", "req_ref")
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 100e-12
 
 
@@ -42,15 +43,20 @@ def pwl(name, node, transitions, supply):
 
 
 def stimulus(log, wave, supply):
-    """logic_stimulus.inc: the grants and the reference comparator as the circuit gave them, and the
-    windows of the circuit run."""
+    """logic_stimulus.inc: reset and enable as the circuit deck drives them, the grants and the
+    reference comparator as the circuit gave them, and a stop 2 us after the circuit's done, so that
+    both runs read hold over the same microsecond."""
     values = read_values(log)
     t_en, t_done = number(values, "t_en"), number(values, "t_done")
     if t_done <= t_en:
         raise MeasureError("done before enable")
     columns = table(wave, ["time"] + [f"v(xdut.{node})" for node in INPUTS])
-    lines = [f".param t_cal_start={t_en:.6g} t_cal_end={t_done:.6g}",
-             f".param t_hold_start={t_done + 1e-6:.6g} t_hold_end={t_done + 2e-6:.6g}"]
+    if columns[0][-1] < t_done + 2e-6:
+        raise MeasureError(f"the circuit run ends at {columns[0][-1]} s, before 2 us of hold")
+    lines = [f".param stop_time={t_done + 2e-6:.6g}",
+             "Vrst_n rst_n_src 0 pwl(0 0 100n 0 101n {vdd})",
+             "Ven en_src 0 pwl(0 0 200n 0 201n {vdd})",
+             "Vrecal recal_src 0 0"]
     for node, volts in zip(INPUTS, columns[1:]):
         lines.append(pwl(f"V{node}", node, edges(columns[0], volts, supply), supply))
     return "\n".join(lines) + "\n"
@@ -73,11 +79,27 @@ def sums(circuit, logic, supply):
             "analog_hold_ua": analog_hold * 1e6, "logic_hold_ua": logic_hold * 1e6}
 
 
-def simulate(deck, folder, root):
-    """Run one deck of benches/ in the run folder with $ROOT set; the log, or an error on any failure."""
-    text = Path(root, "benches", deck).read_text().replace("$ROOT", str(root))
+def prepare(text, root, includes):
+    """A deck of benches/ made ready to run in the run folder: the given files included after its
+    title line, and its own includes of project files pasted in with $ROOT set, as signoff does for a
+    deck; the logic's co-simulation finds its vvp through $ROOT. An include that is no project file
+    is left for ngspice to find in the run folder."""
+    lines = text.splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
+            path = Path(root, words[1])
+            if path.is_file():
+                line = path.read_text().replace("$ROOT", str(root)).rstrip("\n")
+        body.append(line)
+    return "\n".join([lines[0]] + [f".include {name}" for name in includes] + body) + "\n"
+
+
+def simulate(deck, folder, root, includes):
+    """Run one deck of benches/ in the run folder; its log, or an error on any failure."""
     path = Path(folder, deck)
-    path.write_text(text)
+    path.write_text(prepare(Path(root, "benches", deck).read_text(), root, includes))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     Path(folder, deck.replace(".sp", ".log")).write_text(log)
@@ -94,13 +116,21 @@ def main():
         return 2
     root = Path.cwd()
     supply = float(supply_text)
+    header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not cells:
+        print("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    # the gate-level logic needs the kit's cells, the co-simulated circuit only the listed blocks
+    kit_cells = Path(os.environ.get("PDK_ROOT", "/nonexistent"), KIT_CELLS)
     try:
-        circuit = simulate("power_circuit.sp", folder, root)
+        if not kit_cells.is_file():
+            raise MeasureError(f"{kit_cells} is missing")
+        circuit = simulate("power_circuit.sp", folder, root, [header, cells])
         wave = Path(folder, "logic_inputs.txt")
         if not wave.is_file():
             raise MeasureError("the circuit run wrote no logic_inputs.txt")
         Path(folder, "logic_stimulus.inc").write_text(stimulus(circuit, wave.read_text(), supply))
-        logic = simulate("logic_power.sp", folder, root)
+        logic = simulate("logic_power.sp", folder, root, [header, kit_cells])
         results = sums(circuit, logic, supply)
     except MeasureError as error:
         print(f"power: {error}", file=sys.stderr)

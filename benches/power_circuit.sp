@@ -1,8 +1,6 @@
 power_circuit: the whole circuit with the logic co-simulated, its analog supply current and the logic's inputs
-.include header.spice
-.include cells.spice
-.include $ROOT/cells/scout_bias.spice
-.include $ROOT/benches/stimulus.inc
+.include cells/scout_bias.spice
+.include benches/stimulus.inc
 * every source starts at zero and the supply ramps in 50 ns, so the run needs no operating point,
 * which fails for some mismatch samples at the slow corner
 .param vlogic={vdd}
@@ -16,14 +14,15 @@ Vrecal recal_src 0 0
 Vout out_src 0 {vout}
 Xdut vdd 0 iout iref vref clk rst_n en recal done fail code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 scout_bias
 
+.csparam half={vdd/2}
 .control
 option num_threads=1
 save v(en) v(done) i(vsupply) v(xdut.gnt_ref) v(xdut.gnt_dac) v(xdut.req_ref)
 tran 10n 12u uic
 
 * calibrating from the enable edge to done, hold from 1 us after done for 1 us, clock running
-meas tran t_en when v(en)={vdd/2} rise=1
-meas tran t_done when v(done)={vdd/2} rise=1
+meas tran t_en when v(en)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
 let hold_start = t_done + 1u
 let hold_end = t_done + 2u
 meas tran i_cal avg i(vsupply) from=$&t_en to=$&t_done

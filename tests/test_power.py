@@ -45,19 +45,21 @@ def wave(rows):
         "\n".join(" ".join(str(value) for value in row) for row in rows)
 
 
-def test_stimulus_windows_and_sources():
-    rows = [(0.0, 0, 0, 0), (1e-6, 0, 0, 0), (2e-6, 1.2, 0, 1.2), (3e-6, 0, 0, 0)]
+def test_stimulus_stop_and_sources():
+    rows = [(0.0, 0, 0, 0), (1e-6, 0, 0, 0), (2e-6, 1.2, 0, 1.2), (3e-6, 0, 0, 0), (11e-6, 0, 0, 0)]
     text = power.stimulus(log(t_en=2e-7, t_done=8e-6), wave(rows), 1.2)
-    assert ".param t_cal_start=2e-07 t_cal_end=8e-06" in text
-    assert ".param t_hold_start=9e-06 t_hold_end=1e-05" in text
-    assert text.count("pwl(") == 3
+    assert ".param stop_time=1e-05" in text
+    assert text.count("pwl(") == 5
     assert "Vgnt_dac gnt_dac_src 0 pwl(0 0)" in text
+    assert "Vgnt_ref gnt_ref_src 0 pwl(0 0 1.49995e-06 0 1.50005e-06 1.2" in text
 
 
 def test_stimulus_garbled_or_reversed_fails():
-    rows = [(0.0, 0, 0, 0), (1e-6, 0, 0, 0)]
+    rows = [(0.0, 0, 0, 0), (1e-6, 0, 0, 0), (11e-6, 0, 0, 0)]
     with pytest.raises(measure.MeasureError):
         power.stimulus(log(t_en=8e-6, t_done=2e-7), wave(rows), 1.2)
+    with pytest.raises(measure.MeasureError):
+        power.stimulus(log(t_en=2e-7, t_done=9.5e-6), wave(rows), 1.2)
     with pytest.raises(measure.MeasureError):
         power.stimulus(log(t_en=2e-7, t_done=8e-6), "time v(xdut.gnt_ref)\n0 0\n1 0", 1.2)
     with pytest.raises(measure.MeasureError):
@@ -85,3 +87,15 @@ def test_main_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert power.main() == 2
+
+
+def test_prepare_includes_after_the_title(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/top.spice").write_text("X1 a b sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    text = "title line\n.include cells/top.spice\n.include /abs/file.inc\nR1 a b 1k\n.end\n"
+    ready = power.prepare(text, tmp_path, ["/run/header.spice"]).splitlines()
+    assert ready[0] == "title line"
+    assert ready[1] == ".include /run/header.spice"
+    assert ready[2] == f"X1 a b sim_args=[\"{tmp_path}/build/x.vvp\"]"
+    assert ready[3] == ".include /abs/file.inc"
+    assert power.prepare("title\n.include run.inc\n", tmp_path, []).splitlines()[1] == ".include run.inc"
