@@ -613,3 +613,68 @@ def test_array_settle_unsettled_missing_or_garbled_fails():
                         reader({"array_settle_wave.txt": good.replace("i(vsense)", "i(vmeter)")}))
     with pytest.raises(measure.MeasureError):
         measure.figures("array_settle", values, reader({}))
+
+
+def restart_wave(back_at=21.3, end=26.0, step=0.01):
+    """Array current at 1 uA, stopped from 20 to 20.5 us, back within 5% from back_at; 4% off at the end."""
+    rows = ["time i(vmeter)"]
+    for k in range(int(round(end / step)) + 1):
+        time = k * step
+        current = 1e-6
+        if 20.0 <= time < back_at:
+            current = 1e-9 if time < 20.5 else 0.5e-6
+        elif time >= back_at:
+            current = 1.04e-6
+        rows.append(f"{time * 1e-6:.12e} {current:.12e}")
+    return "\n".join(rows)
+
+
+RESTART = dict(unit_before=-1.3e-7, unit_after=-1.3013e-7, ibias_before=7.8e-7, ibias_boost=1.248e-5,
+               ibias_after=7.8e-7 * 0.99, vcas_before=0.56, vcas_after=0.562, loop_before=0.82, loop_peak=0.823,
+               ibias_running=1e-6, ibias_stopped=1e-9)
+
+
+def restart(wave, **changes):
+    return measure.figures("bias_restart", log(**{**RESTART, **changes}), {"restart_wave.txt": wave}.__getitem__)
+
+
+def test_bias_restart_known_answer():
+    result = restart(restart_wave())
+    assert result["restart_us"] == pytest.approx(0.8, abs=0.011)
+    assert result["line_error_pct"] == pytest.approx(0.1)
+    assert result["ibias_error_pct"] == pytest.approx(-1.0)
+    assert result["boost_ratio"] == pytest.approx(16.0)
+    assert result["vcas_error_mv"] == pytest.approx(2.0)
+    assert result["gate_rise_mv"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("after, expected", [(-1.2961e-7, -0.3), (-1.3026e-7, 0.2)])
+def test_bias_restart_line_error_sign(after, expected):
+    assert restart(restart_wave(), unit_after=after)["line_error_pct"] == pytest.approx(expected)
+
+
+def test_bias_restart_counts_from_the_release_only():
+    assert restart(restart_wave(back_at=20.5))["restart_us"] == pytest.approx(0.0, abs=0.011)
+    assert restart(restart_wave(back_at=22.9))["restart_us"] == pytest.approx(2.4, abs=0.011)
+
+
+def test_bias_restart_never_back_reads_to_the_end():
+    wave = restart_wave(back_at=30.0)
+    assert restart(wave)["restart_us"] == pytest.approx(5.5, abs=0.011)
+
+
+def test_bias_restart_missing_short_or_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.figures("bias_restart", log(**RESTART))
+    with pytest.raises(measure.MeasureError):
+        restart(restart_wave(end=24.0))
+    with pytest.raises(measure.MeasureError):
+        restart(restart_wave(), ibias_stopped=0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        restart(restart_wave(), ibias_running=0)
+    with pytest.raises(measure.MeasureError):
+        restart(restart_wave().replace("1.000000000000e-06", "nan", 1))
+    with pytest.raises(measure.MeasureError):
+        restart(restart_wave().replace("i(vmeter)", "i(vunit)"))
+    with pytest.raises(measure.MeasureError):
+        restart(restart_wave(), loop_peak="0.8x")
