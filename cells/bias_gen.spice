@@ -14,16 +14,17 @@ XM2 core_x_low core_x_low vss vss sg13_lv_nmos w=0.5u l=5u m=2
 XM3 core_y core_y core_y_low vss sg13_lv_nmos w=1u l=2u
 XM4 core_y_low core_y_low degen vss sg13_lv_nmos w=0.5u l=5u m=16  ; K = 8
 XR1 degen vss vss rppd w=0.5u l=32u b=39  ; sets 0.1 uA
-XM5 core_x mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=2  ; mirror unit, small because the x16 boost mirror hangs on mirror_gate too
+XM5 core_x mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=2  ; mirror unit, small because the x16 boost mirror joins mirror_gate in boost
 XM6 core_y mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=2
 
-* amplifier holding core_x on core_y; the mirror gates, the boost mirror's included, are its dominant pole
+* amplifier holding core_x on core_y
 XM7 tail core_x_low tail_foot vss sg13_lv_nmos w=0.5u l=5u  ; 0.05 uA
 XM46 tail_foot pwr vss vss sg13_lv_nmos w=0.5u l=0.13u  ; stacks the amplifier's leakage in sleep
-XM8 amp_mirror core_y tail vss sg13_lv_nmos w=2u l=1u
-XM9 amplifier_out core_x tail vss sg13_lv_nmos w=2u l=1u
+XM8 amp_mirror core_y tail vss sg13_lv_nmos w=1u l=1u
+XM9 amplifier_out core_x tail vss sg13_lv_nmos w=1u l=1u  ; narrow, for a small drain on mirror_gate
 XM10 amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=0.5u l=4u  ; same density as the mirror units
 XM11 amplifier_out amp_mirror vdd vdd sg13_lv_pmos w=0.5u l=4u
+XC1 amplifier_out vdd cap_cmim w=20u l=20u  ; dominant pole, to vdd so the mirror gates follow supply steps
 
 * start-up kicked by pwr, released once core_x is up
 XC2 pwr start cap_cmim w=10u l=10u
@@ -32,14 +33,17 @@ XM13 start power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
 XM14 mirror_gate start kick_mid vss sg13_lv_nmos w=0.15u l=0.13u  ; short, so it leaks little when off
 XM44 kick_mid pwr vss vss sg13_lv_nmos w=0.15u l=5u  ; sets the kick, a few uA
 
-* zero-current latch: armed by the core's own current, tripped by pwr low or by a rise of mirror_gate,
-* which a capacitor keeps until the core's own current clears it; while tripped it holds the kick on
+* zero-current latch: armed by the core's own current, tripped by pwr low or by a rise of mirror_gate
 XMarm start_armed mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u  ; one mirror unit
 XMdisarm start_armed power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
-XCrise mirror_gate rise cap_cmim w=5u l=5u
-XMrise_hold rise core_x_low vss vss sg13_lv_nmos w=0.5u l=5u
-XMtrip start_armed rise trip_mid vss sg13_lv_nmos w=0.15u l=0.3u
-XMtrip2 trip_mid rise vss vss sg13_lv_nmos w=0.15u l=0.3u  ; stacked against leakage at the fast corner, long enough to trip on a quarter volt at the slow corner
+XMtrip start_armed dead vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* rise detector: a mirror unit holds rise at vdd while the core runs, so its capacitor follows supply steps;
+* when mirror_gate rises, the unit is off at once and the capacitor lifts rise above vdd
+XCrise mirror_gate rise cap_cmim w=3u l=3u
+XMrise_hold rise mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u
+XMrise_trip dead vdd rise vdd sg13_lv_pmos w=1u l=0.5u  ; conducts once rise is a threshold above vdd
+XMdead_clear dead core_x_low vss vss sg13_lv_nmos w=0.25u l=2.5u  ; only the core's own current clears a trip
 XMrekick start start_armed kick_supply vdd sg13_lv_pmos w=0.15u l=1u
 XMrekick2 kick_supply power_low vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in sleep, where the latch is reset
 
@@ -49,15 +53,19 @@ XM16 vcas power_low vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM40 core_x power_low vss vss sg13_lv_nmos w=0.15u l=0.13u  ; core discharged in sleep, so every wake-up starts alike
 XM41 core_y power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* array gate line current, x16 in boost; the boost mirror stays on mirror_gate and is switched at its drain,
-* so that a boost never shares charge with mirror_gate
+* array gate line current, x16 in boost; the boost mirror is switched at its drain
 XM17 line_source mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=15  ; 0.75 uA
-XM18 boost_drain mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=225  ; 11.25 uA, same unit as XM17 for the x16 ratio
-XM19 line_source boost_low boost_drain vdd sg13_lv_pmos w=1u l=0.25u  ; drain switch, off no later than the array's boost diode
+XM18 boost_drain boost_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=225  ; 11.25 uA, same unit as XM17 for the x16 ratio
+XM19 line_source boost_low boost_drain vdd sg13_lv_pmos w=6u l=0.25u  ; drain switch, off no later than the array's boost diode
 XM36 ibias_dac pwr line_source vss sg13_lv_nmos w=2u l=0.13u  ; stacks the mirror leakage when off
 XM37 ibias_dac power_low vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-XM42 boost mirror_gate boost vdd sg13_lv_pmos w=0.25u l=1u m=62  ; dummy, a quarter of the boost mirrors: returns the channel charge that their drain switches take from mirror_gate
+* boost gate: joined to mirror_gate in boost and left holding that voltage after it, so that the next join
+* moves mirror_gate little; its dummy and drain switches act on it, away from mirror_gate's supply coupling
+XMjoin_n boost_gate boost mirror_gate vss sg13_lv_nmos w=0.3u l=0.13u
+XMjoin_p boost_gate boost_low mirror_gate vdd sg13_lv_pmos w=0.3u l=0.13u
+XMpark boost_gate pwr vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ; defined in sleep
+XM42 boost boost_gate boost vdd sg13_lv_pmos w=0.25u l=1u m=62  ; dummy, a quarter of the boost mirrors: returns the channel charge that their drain switches move
 
 * cascode gate
 XM22 vcas mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u  ; 0.05 uA
@@ -65,8 +73,8 @@ XM23 vcas vcas cascode_foot vss sg13_lv_nmos w=0.5u l=2.5u  ; tracks the array c
 XR2 cascode_foot vss vss rhigh w=0.5u l=44u b=39  ; 0.27 V, centres the cascode source near 0.21 V
 
 * cascode gate boost: x16 current into a x16 replica so vcas charges at its final level
-XM31 vcas_boost_drain mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=15  ; x15 of XM22
-XM20 vcas boost_low vcas_boost_drain vdd sg13_lv_pmos w=1u l=0.5u
+XM31 vcas_boost_drain boost_gate vdd vdd sg13_lv_pmos w=0.25u l=1u m=15  ; x15 of XM22
+XM20 vcas boost_low vcas_boost_drain vdd sg13_lv_pmos w=1.5u l=0.25u
 XM32 vcas vcas boost_foot vss sg13_lv_nmos w=0.5u l=2.5u m=15
 XM33 boost_foot boost boost_resistor vss sg13_lv_nmos w=0.5u l=0.13u
 XR3 boost_resistor vss vss rhigh w=0.5u l=119u  ; XR2 over 15
