@@ -33,10 +33,13 @@ XM13 start power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
 XM14 mirror_gate start kick_mid vss sg13_lv_nmos w=0.15u l=0.13u  ; short, so it leaks little when off
 XM44 kick_mid pwr vss vss sg13_lv_nmos w=0.15u l=5u  ; sets the kick, a few uA
 
-* zero-current latch: armed by the core's own current, tripped by pwr low or by a rise of mirror_gate
+* zero-current latch: armed by the core's own current, tripped by pwr low or by a rise of mirror_gate;
+* while tripped it holds the kick on
 XMarm start_armed mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u  ; one mirror unit
 XMdisarm start_armed power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMtrip start_armed dead vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMrekick start start_armed kick_supply vdd sg13_lv_pmos w=0.15u l=1u
+XMrekick2 kick_supply power_low vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in sleep, where the latch is reset
 
 * rise detector: a mirror unit holds rise at vdd while the core runs, so its capacitor follows supply steps;
 * when mirror_gate rises, the unit is off at once and the capacitor lifts rise above vdd
@@ -44,8 +47,6 @@ XCrise mirror_gate rise cap_cmim w=3u l=3u
 XMrise_hold rise mirror_gate vdd vdd sg13_lv_pmos w=0.25u l=1u
 XMrise_trip dead vdd rise vdd sg13_lv_pmos w=1u l=0.5u  ; conducts once rise is a threshold above vdd
 XMdead_clear dead core_x_low vss vss sg13_lv_nmos w=0.25u l=2.5u  ; only the core's own current clears a trip
-XMrekick start start_armed kick_supply vdd sg13_lv_pmos w=0.15u l=1u
-XMrekick2 kick_supply power_low vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in sleep, where the latch is reset
 
 * power down
 XM15 mirror_gate pwr vdd vdd sg13_lv_pmos w=0.3u l=0.5u

@@ -40,6 +40,90 @@ Slow recovery from the boost overshoot
    mirror gate back quickly. The tail current is four times larger during
    boost.
 
+Boost on a running core stopped it
+   The boost mirror's gate waited at vdd and was joined to the mirror gate by
+   ``boost``. On a running core the charge it brought lifted the mirror gate
+   to 1.0 V at typ, and the array current fell to 8.5 nA, with nothing left to
+   restart the core (restart bench, typ). The boost mirror is now switched at
+   its drain, and its gate, ``boost_gate``, is joined to the mirror gate only
+   during the boost and left holding that voltage afterwards, so that the next
+   join moves the mirror gate by millivolts. A boost of the running core now
+   moves the mirror gate by 0.14, 0.18 and 0.12 mV at typ, slow and fast.
+
+Core left in its zero-current state with pwr high
+   The kick came only from the rising edge of ``pwr``. A core held without
+   current by a bench switch and then released stayed at 0.5 nA. A latch,
+   armed by one mirror unit once the core runs, now re-arms the kick when it
+   trips: on ``pwr`` low, and on a rise of the mirror gate. The rise is held on
+   a capacitor that only the core's own current clears, so a core that stays
+   without current keeps the kick on. The restart bench reads 0.75, 1.19 and
+   1.18 us at typ, slow and fast.
+
+Rise detector tied to vss broke the supply row
+   The first rise detector held its capacitor's lower plate at vss through a
+   copy of the core current. For a fast supply step that plate was a load to
+   ground on the mirror gate, 1 to 5% of the gate's capacitance, and the
+   whole-circuit supply row read 1.8 to 8.2% at slow. The plate is now held at
+   vdd by a mirror unit whose gate is the mirror gate: it follows supply steps,
+   turns off the moment the mirror gate rises, and lets the capacitor lift the
+   plate above vdd, where a pmos trips the latch. The mirror gate follows a
+   3 MHz supply ripple by 99.5% (99.2% at the first landing), and the supply
+   row reads 0.40, 0.64 and 0.23% at typ, slow and fast.
+
+Boost mirror on the mirror gate slowed the loop
+   With the boost mirror kept on the mirror gate and switched at its drain, its
+   gates added 2.7 pF. The loop crossed over at 82 kHz, and start-up took 3.7 to
+   4.8 us and the restart 3.7 to 4.0 us. A three times larger amplifier tail
+   met both but raised the hold current above the first landing's. Joining the
+   boost gates only in boost removed the load. A smaller mirror unit
+   (w = 0.25 um, l = 1 um, a quarter of the area at the same W/L) keeps the
+   boost gates at 0.6 pF and the drain switches' channel charge small.
+
+Mirror units of two lengths spread the array current
+   With the core's pmos at l = 8 um and the line mirror at l = 2 um, to cut the
+   boost mirror's area at four times the density, the array current read +48%
+   at fast, and the line row 30%/V at slow from the lost headroom. Every device
+   on the mirror gate is now the same unit (0.78, 0.59 and 1.02 uA at typ, slow
+   and fast).
+
+Half the core current slowed start-up
+   With 0.05 uA a core branch the core's nodes charged slowly after the kick,
+   and start-up took 2.2 to 4.7 us. The branches stay at 0.1 uA, and the hold
+   current is cut in the cascode branch (0.05 uA) and in leakage.
+
+Longer nmos switches leaked more at the fast corner
+   Control inverters and switches lengthened to l = 0.5 um leaked 5.5 nA each at
+   the fast corner against 0.52 nA at l = 0.13 um, since the kit's halo
+   implants give the shortest lv nmos the highest threshold, and the
+   powered-down current rose to 37 nA. Every nmos that is off in hold or in
+   sleep is at minimum length, every such pmos at l = 0.5 um; the amplifier's
+   tail and the kick device are stacked with a switch on ``pwr``, and a pull-up
+   holds the comparator output mirror off. The powered-down current is 0.48,
+   0.19 and 8.5 nA at typ, slow and fast (12.5 nA at fast before).
+
+Gate line 2% off 1 us after a boost (missed)
+   The restart bench reads the array unit current 1 us after a 1 us boost of
+   the running core against 0.3%. Three attempts:
+
+   * Boost mirror on the mirror gate, switched at its drain, with a pmos dummy
+     whose channel returns the charge of the drain switches: -0.16% at typ,
+     +2.3% at slow and -2.2% at fast. The dummy size that cancels the kick is 55
+     units at slow and over 70 at fast, and the dummy's plate on ``boost``
+     coupled the mirror gate to ground (supply row 2.1% at slow).
+   * Boost gates joined only in boost, dummy on ``boost_gate``: +2.1%, +2.1% and
+     +2.9%. The join leaves the mirror gate about 5 mV low at typ, and the loop,
+     with the boost gates joined, takes about 2 us to recover, so the boost runs
+     at 16.6 to 17.2 times against 16.
+   * As the second, with a capacitor in place of the dummy, driven from a node
+     that swings as the boost drains do, and with the amplifier's tail and
+     loads both four times larger in boost: +3.8%, +4.1% and +3.5%, and a phase
+     margin of 55 to 58 degrees.
+
+   The bench's stand-in of the array's boost diode also holds the line 5 mV
+   above its hold value during the boost at fast and 1.9 mV below at slow,
+   which alone leaves about 0.5% at fast after 1 us. The row stands in the
+   pending list with the second attempt, the design kept.
+
 Comparator
 ----------
 
