@@ -101,6 +101,17 @@ Longer nmos switches leaked more at the fast corner
    holds the comparator output mirror off. The powered-down current is 0.48,
    0.19 and 8.5 nA at typ, slow and fast (12.5 nA at fast before).
 
+Cascode gate slow to settle after a cold start (open)
+   The cascode branch runs at 0.05 uA, half its first current, for the hold
+   current. After a boosted start from sleep the cold kick leaves the core at
+   about four times its current during the boost, the x16 cascode replica
+   lifts ``vcas`` 200 mV above its final value at typ, and the halved branch
+   brings it back in 13.3, 0.9 and 10.1 us at typ, slow and fast (startup
+   bench, within 20 mV) against 5.0, 7.1 and 1.6 us at the first landing. A
+   weaker kick (l = 10 and 20 um) left ``vcas`` low at slow instead and slowed
+   the restart to 2.1 us. The calibration rows hold (+0.36 to +0.58%), and the
+   branch's current is the trade to decide.
+
 Gate line 2% off 1 us after a boost (missed)
    The restart bench reads the array unit current 1 us after a 1 us boost of
    the running core against 0.3%. Three attempts:
