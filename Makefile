@@ -2,11 +2,26 @@ CONFIG := signoff/scout_bias.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all calibrate crossings unit signoff test clean
+.PHONY: all layout picture calibrate crossings unit signoff test clean
 
-all: logic
+all: logic layout
 
 include rtl/logic.mk
+
+# drawn array: Magic from the kit's device generators, then a picture for the notes
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/dac_array.mag
+
+build/layout/dac_array.mag: layout/dac_array.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dac_array.tcl </dev/null >magic.log 2>&1
+	grep -A3 "^magic drc" build/layout/magic.log
+	grep -q "^wrote dac_array" build/layout/magic.log
+
+picture: build/layout/dac_array.mag
+	klayout -zz -r layout/picture.py -rd gds=build/layout/dac_array.gds -rd png=doc/dac_array.png
 
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner typ --samples 0
