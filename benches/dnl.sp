@@ -1,13 +1,16 @@
 dnl: the array with its bias generator, every code in turn
-* each code holds for 200 ns with the dump cascode on, as in a calibration, from code 255 down to 0 after
-* 2 us of power-up; coming down, no step starts the output loop from its rail at code 0
+* each code holds for 200 ns with the dump cascode on and every unit gate on the line, as in a
+* calibration, from code 255 down to 0 after 2 us of power-up; coming down, no step starts the output
+* loop from its rail at code 0
 
 Vdd vdd 0 {vdd}
 Vpwr pwr 0 {vdd}
 Vboost boost 0 0
 Vcal cal 0 {vdd}
 Voutsel outsel 0 {vdd}
+Vrampsel rampsel 0 0
 Vrnd rnd 0 0
+Vgates gates_on 0 {vdd}
 Vramp ramp_dac 0 {vdd}
 Vout out_src 0 {vout}
 Rout out_src out_mid 1k
@@ -51,9 +54,31 @@ Vseg29 seg_29 0 pwl(0 {vdd} 5200n {vdd} 5201n 0)
 Vseg30 seg_30 0 pwl(0 {vdd} 3600n {vdd} 3601n 0)
 
 Xbias vdd 0 pwr boost cal vgate vcas icmp_a icmp_b bias_loop bias_loop bias_gen
-Xarray vdd 0 vgate vcas iout ramp_dac pwr boost cal outsel rnd
-+ seg_0 seg_1 seg_2 seg_3 seg_4 seg_5 seg_6 seg_7 seg_8 seg_9 seg_10 seg_11 seg_12 seg_13 seg_14 seg_15 seg_16 seg_17 seg_18 seg_19 seg_20 seg_21 seg_22 seg_23 seg_24 seg_25 seg_26 seg_27 seg_28 seg_29 seg_30 bin_0 bin_1 bin_2 array_loop array_loop dac_array
-Cw_vgate vgate 0 60f
+Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1 seg_2
++ seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5 seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8 seg_9 seg_b_9
++ seg_10 seg_b_10 seg_11 seg_b_11 seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14 seg_15 seg_b_15 seg_16
++ seg_b_16 seg_17 seg_b_17 seg_18 seg_b_18 seg_19 seg_b_19 seg_20 seg_b_20 seg_21 seg_b_21 seg_22 seg_b_22
++ seg_23 seg_b_23 seg_24 seg_b_24 seg_25 seg_b_25 seg_26 seg_b_26 seg_27 seg_b_27 seg_28 seg_b_28 seg_29
++ seg_b_29 seg_30 seg_b_30 bin_0 bin_b_0 bin_1 bin_b_1 bin_2 bin_b_2 rnd rnd_b gates_on gseg_b_0 gates_on
++ gseg_b_1 gates_on gseg_b_2 gates_on gseg_b_3 gates_on gseg_b_4 gates_on gseg_b_5 gates_on gseg_b_6 gates_on
++ gseg_b_7 gates_on gseg_b_8 gates_on gseg_b_9 gates_on gseg_b_10 gates_on gseg_b_11 gates_on gseg_b_12
++ gates_on gseg_b_13 gates_on gseg_b_14 gates_on gseg_b_15 gates_on gseg_b_16 gates_on gseg_b_17 gates_on
++ gseg_b_18 gates_on gseg_b_19 gates_on gseg_b_20 gates_on gseg_b_21 gates_on gseg_b_22 gates_on gseg_b_23
++ gates_on gseg_b_24 gates_on gseg_b_25 gates_on gseg_b_26 gates_on gseg_b_27 gates_on gseg_b_28 gates_on
++ gseg_b_29 gates_on gseg_b_30 gates_on gbin_b_0 gates_on gbin_b_1 gates_on gbin_b_2 gates_on grnd_b dac_array
+Xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d array_loop array_loop seg_0
++ seg_b_0 seg_1 seg_b_1 seg_2 seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5 seg_6 seg_b_6 seg_7 seg_b_7
++ seg_8 seg_b_8 seg_9 seg_b_9 seg_10 seg_b_10 seg_11 seg_b_11 seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14
++ seg_15 seg_b_15 seg_16 seg_b_16 seg_17 seg_b_17 seg_18 seg_b_18 seg_19 seg_b_19 seg_20 seg_b_20 seg_21
++ seg_b_21 seg_22 seg_b_22 seg_23 seg_b_23 seg_24 seg_b_24 seg_25 seg_b_25 seg_26 seg_b_26 seg_27 seg_b_27
++ seg_28 seg_b_28 seg_29 seg_b_29 seg_30 seg_b_30 bin_0 bin_b_0 bin_1 bin_b_1 bin_2 bin_b_2 rnd rnd_b gates_on
++ gseg_b_0 gates_on gseg_b_1 gates_on gseg_b_2 gates_on gseg_b_3 gates_on gseg_b_4 gates_on gseg_b_5 gates_on
++ gseg_b_6 gates_on gseg_b_7 gates_on gseg_b_8 gates_on gseg_b_9 gates_on gseg_b_10 gates_on gseg_b_11
++ gates_on gseg_b_12 gates_on gseg_b_13 gates_on gseg_b_14 gates_on gseg_b_15 gates_on gseg_b_16 gates_on
++ gseg_b_17 gates_on gseg_b_18 gates_on gseg_b_19 gates_on gseg_b_20 gates_on gseg_b_21 gates_on gseg_b_22
++ gates_on gseg_b_23 gates_on gseg_b_24 gates_on gseg_b_25 gates_on gseg_b_26 gates_on gseg_b_27 gates_on
++ gseg_b_28 gates_on gseg_b_29 gates_on gseg_b_30 gates_on gbin_b_0 gates_on gbin_b_1 gates_on gbin_b_2
++ gates_on grnd_b dac_control
 Cw_vcas vcas 0 30f
 
 * comparator bias diodes as loads

@@ -26,6 +26,14 @@ proc via {level x y {lower h} {upper h}} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+proc hwire {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.1}]
+}
+
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
@@ -74,7 +82,8 @@ proc turned {box} {
     return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
 }
 
-set unit_pins [device unit 0.5 10 100]
+# the unit's poly contact covers 80% of its gate, so it ends 1 um short of the drain contact
+set unit_pins [device unit 0.5 10 80]
 foreach pin {d s g} {set unit_$pin [turned [dict get $unit_pins $pin]]}
 foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.3 0.13 100 switch_narrow 0.15 0.13 100 \
                             cascode 2 0.5 100 boost_diode 5.3 2.5 50 boost_switch 4 0.13 100 pull_down 1 0.13 100} {
@@ -83,19 +92,52 @@ foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.3 0.13 100 swi
 
 load $out
 
-# unit array floorplan
-# 10 rows of 32 units inside a ring of dummies; row r pairs with row 9 - r. Group j of a row takes
-# columns j, 8 + j, 23 - j and 31 - j, so each group of 8 units in a pair of rows is centred on the array.
-set unit_pitch 1.3
-set row_pitch 12.0
+# floorplan
+# The gate network (vgate, the unit gates) and the steered drains never share a routing region: gate
+# tracks cross the units and reach their metal3 lines in a channel left of the array, drain tracks run
+# in a channel above each row and reach their lines right of the array. A drain moves by the dump to
+# sum difference when its cell steers, and each femtofarad from it to the gate network leaves the gate
+# line a glitch that outlasts a code of the DNL staircase. Gate tracks and lines alternate with vss
+# shields, so that a gate switched off the line at the hand-over pulls on vss, not on the line. Drain
+# tracks and lines stand 0.84 um apart: each drain's wiring is charged from the sum node whenever its
+# cell steers, and the output loop replaces that charge slowly at the lowest codes.
+set unit_pitch 1.6
+set row_pitch 17.9
 set columns 32
 set rows 10
-set track_base -4.2
-set track_pitch 0.6
+set array_left 33.0
+set gate_track_base -3.6
+set gate_track_pitch 0.42
+set drain_track_base 6.27
+set drain_track_pitch 0.84
+set gate_channel_x 1.0
+set gate_line_pitch 0.42
+set drain_channel_x 87.5
+set drain_line_pitch 0.84
+set boost_line_x 87.0
+set switch_x 119.0
+set switch_pitch 4.1
+set ring {-0.6 -21.5 129.0 203.6}
 
-proc array_x {column} {global unit_pitch; expr {($column + 1) * $unit_pitch}}
+# switch groups: unit nets and control ports
+set switches {}
+for {set segment 0} {$segment < 31} {incr segment} {
+    lappend switches gate_$segment drain_$segment \
+        [dict create steer seg_$segment steer_b seg_b_$segment gate_on gseg_$segment gate_off gseg_b_$segment]
+}
+foreach bit {0 1 2} {
+    lappend switches gate_b$bit drain_b$bit \
+        [dict create steer bin_$bit steer_b bin_b_$bit gate_on gbin_$bit gate_off gbin_b_$bit]
+}
+lappend switches gate_r drain_r [dict create steer rnd steer_b rnd_b gate_on grnd gate_off grnd_b]
+
+proc array_x {column} {global array_left unit_pitch; expr {$array_left + ($column + 1) * $unit_pitch}}
 proc array_y {row} {global row_pitch; expr {($row + 1) * $row_pitch}}
+proc drain_net {net} {string match drain_* $net}
 
+# unit array
+# 10 rows of 32 units inside a ring of dummies; row r pairs with row 9 - r. Group j of a row takes
+# columns j, 8 + j, 23 - j and 31 - j, so each group of 8 units in a pair of rows is centred on the array.
 set groups {
     {replica 0 1 2 3 4 5 6}
     {replica 7 8 9 10 11 12 13}
@@ -132,49 +174,64 @@ foreach {row column gate drain source} {
     set cell($row,$column) [list $gate $drain $source]
 }
 
-# tracks over each row, one a net
-# round_mid takes the lowest track, so that the source strip of the upper rounding unit ends below the
-# drain strip over it.
+# tracks of each row, one a net, gate-side nets between vss shields
+set shield_tracks {0 2 4 6 8 10 12 14 16}
 for {set row 0} {$row < $rows} {incr row} {
-    set index 0
-    for {set column 0} {$column < $columns} {incr column} {
-        if {[lindex $cell($row,$column) 2] eq "round_mid"} {
-            set track($row,round_mid) [expr {[array_y $row] + $track_base}]
-            set index 1
-        }
-    }
+    set gate_index 1
+    set drain_index 0
     for {set column 0} {$column < $columns} {incr column} {
         foreach net $cell($row,$column) {
-            if {$net ne "vss" && ![info exists track($row,$net)]} {
-                set track($row,$net) [expr {[array_y $row] + $track_base + $index * $track_pitch}]
-                incr index
+            if {$net eq "vss" || [info exists track($row,$net)]} continue
+            if {[drain_net $net]} {
+                set track($row,$net) [expr {[array_y $row] + $drain_track_base + $drain_index * $drain_track_pitch}]
+                incr drain_index
+            } else {
+                set track($row,$net) [expr {[array_y $row] + $gate_track_base + $gate_index * $gate_track_pitch}]
+                incr gate_index 2
             }
         }
     }
 }
 
-# one unit: kit device, strips to its tracks, source to the rail
+# one unit: kit device, drain up into its channel, gate contact to its track, source to the rail
+# Only the replica and the lower rounding unit, whose drains are on the gate side, run a drain strip
+# down over their own gate. A vss line of poly under one of metal1 stands between each unit and the
+# next, so that neighbouring gates of different cells do not couple.
 proc unit {row column} {
-    global cell track via_x unit_d unit_s unit_g
+    global cell track via_x unit_d unit_s unit_g columns
     set x [array_x $column]
     set y [array_y $row]
     lassign $cell($row,$column) gate drain source
     getcell unit 90 child 0 0 parent $x $y
-    lassign [centre $unit_d] drain_x
-    lassign [centre $unit_g] gate_x
-    set drain_x [expr {$x + $drain_x}]
-    set gate_x [expr {$x + $gate_x}]
+    set strip_x [expr {$x + [lindex [centre $unit_d] 0]}]
+    set gate_x [expr {$x + [lindex [centre $unit_g] 0]}]
     set rail_top [expr {$y - 5.85}]
+    set drain_bottom [expr {$y + [lindex $unit_d 1]}]
     set drain_top [expr {$y + [lindex $unit_d 3]}]
+    set source_bottom [expr {$y + [lindex $unit_s 1]}]
     set source_top [expr {$y + [lindex $unit_s 3]}]
 
+    set shield_x [expr {$x + 0.8}]
+    if {$column < $columns} {
+    rect poly [expr {$shield_x - 0.075}] [expr {$y - 5.7}] [expr {$shield_x + 0.075}] [expr {$y + 5.2}]
+    rect poly [expr {$shield_x - 0.15}] [expr {$y - 5.7}] [expr {$shield_x + 0.15}] [expr {$y - 5.4}]
+    rect pc [expr {$shield_x - 0.08}] [expr {$y - 5.63}] [expr {$shield_x + 0.08}] [expr {$y - 5.47}]
+    rect m1 [expr {$shield_x - 0.13}] $rail_top [expr {$shield_x + 0.13}] [expr {$y - 5.42}]
+    rect m1 [expr {$shield_x - 0.08}] [expr {$y - 5.42}] [expr {$shield_x + 0.08}] [expr {$y + 5.2}]
+    }
+
     if {$drain eq "vss"} {
-        rect m1 [expr {$drain_x - 0.13}] $rail_top [expr {$drain_x + 0.13}] $drain_top
+        rect m1 [expr {$strip_x - 0.13}] $rail_top [expr {$strip_x + 0.13}] $drain_top
+    } elseif {[drain_net $drain]} {
+        set via_y $track($row,$drain)
+        rect m1 [expr {$strip_x - 0.13}] $drain_bottom [expr {$strip_x + 0.13}] [expr {$via_y + 0.15}]
+        via 1 $strip_x $via_y v h
+        lappend via_x($row,$drain) $strip_x
     } else {
         set via_y $track($row,$drain)
-        rect m1 [expr {$drain_x - 0.13}] [expr {$via_y - 0.15}] [expr {$drain_x + 0.13}] $drain_top
-        via 1 $drain_x $via_y v h
-        lappend via_x($row,$drain) $drain_x
+        rect m1 [expr {$strip_x - 0.13}] [expr {$via_y - 0.15}] [expr {$strip_x + 0.13}] $drain_top
+        via 1 $strip_x $via_y v h
+        lappend via_x($row,$drain) $strip_x
     }
     if {$gate eq "vss"} {
         rect m1 [expr {$x + [lindex $unit_g 0]}] $rail_top [expr {$x + [lindex $unit_g 2]}] [expr {$y + [lindex $unit_g 1]}]
@@ -184,13 +241,13 @@ proc unit {row column} {
     }
     if {$source eq "vss"} {
         if {$drain ne "vss"} {
-            rect m1 [expr {$drain_x - 0.13}] $rail_top [expr {$drain_x + 0.13}] $source_top
+            rect m1 [expr {$strip_x - 0.13}] $rail_top [expr {$strip_x + 0.13}] $source_top
         }
     } else {
         set via_y $track($row,$source)
-        rect m1 [expr {$drain_x - 0.13}] [expr {$y + [lindex $unit_s 1]}] [expr {$drain_x + 0.13}] [expr {$via_y + 0.15}]
-        via 1 $drain_x $via_y v h
-        lappend via_x($row,$source) $drain_x
+        rect m1 [expr {$strip_x - 0.13}] $source_bottom [expr {$strip_x + 0.13}] [expr {$via_y + 0.15}]
+        via 1 $strip_x $via_y v h
+        lappend via_x($row,$source) $strip_x
     }
 }
 
@@ -201,27 +258,65 @@ for {set row -1} {$row <= $rows} {incr row} {
 }
 
 # source rails, one under each row, each on a substrate tap
+lassign $ring ring_left ring_bottom ring_right ring_top
 for {set row -1} {$row <= $rows} {incr row} {
     set y [array_y $row]
     set right [expr {[array_x $columns] + 0.7}]
-    rect psd -1.6 [expr {$y - 6.2}] $right [expr {$y - 5.8}]
-    rect psc -1.5 [expr {$y - 6.08}] [expr {$right - 0.1}] [expr {$y - 5.92}]
-    rect m1 -1.75 [expr {$y - 6.15}] $right [expr {$y - 5.85}]
+    rect psd $ring_left [expr {$y - 6.2}] $right [expr {$y - 5.8}]
+    rect psc [expr {$ring_left + 0.6}] [expr {$y - 6.08}] [expr {$right - 0.1}] [expr {$y - 5.92}]
+    rect m1 [expr {$ring_left + 0.3}] [expr {$y - 6.15}] $right [expr {$y - 5.85}]
 }
 
-# switch column beside the array
+# shields
+# The gate shields end on the dummy columns' vss strips and meet the shield lines of the gate channel.
+# Under each drain channel a vss track on metal2 runs between the drain tracks and the ends of the
+# units' gates. A vss plate on metal3 covers each row against the switches' gate stubs, which cross the
+# array on metal4 with a vss stub between each two; the plates are tied to the next row's rail.
+set shield_x [list [expr {[array_x -1] + [lindex [centre $unit_d] 0]}] \
+                   [expr {[array_x $columns] + [lindex [centre $unit_d] 0]}]]
+set shield_lines [expr {[llength $switches] / 3 + 2}]
+for {set row 0} {$row < $rows} {incr row} {
+    foreach slot $shield_tracks {
+        set y [expr {[array_y $row] + $gate_track_base + $slot * $gate_track_pitch}]
+        hwire m2 $gate_channel_x [lindex $shield_x 1] $y
+        foreach x $shield_x {via 1 $x $y v h}
+        for {set line 0} {$line < $shield_lines} {incr line} {
+            via 2 [expr {$gate_channel_x + 2 * $line * $gate_line_pitch}] $y h v
+        }
+        lappend shield_ys $y
+    }
+}
+for {set line 0} {$line < $shield_lines} {incr line} {
+    vwire m3 [expr {$gate_channel_x + 2 * $line * $gate_line_pitch}] [lindex $shield_ys 0] [lindex $shield_ys end]
+}
+set shield_y [expr {$drain_track_base - $drain_track_pitch}]
+for {set row 0} {$row < $rows} {incr row} {
+    set y [array_y $row]
+    set left [expr {[array_x -1] - 0.6}]
+    set right [expr {[array_x $columns] + 0.6}]
+    set top [expr {$y + $drain_track_base + 6 * $drain_track_pitch + 0.25}]
+    rect m3 [expr {$left - 0.1}] [expr {$y + $gate_track_base - 0.3}] $right $top
+    hwire m2 $left $right [expr {$y + $shield_y}]
+    via 2 $left [expr {$y + $shield_y}] h v
+    set rail_y [expr {$y + $row_pitch - 6.0}]
+    vwire m3 $left $top $rail_y
+    via 1 $left $rail_y h H
+    via 2 $left $rail_y H v
+}
+
+# switch column right of the drain channel
 # Devices run left to right as Md Ma Mgd Mg2 Mg1 Mgc Mgg of dac_switch, each with its left contact
 # on the first net named. The supply, sum, dump and gate-line contacts rise on stacked vias to vertical
-# metal3 rails over the column, the two unit nets leave on the left, the four controls on the right.
-set switch_x [expr {[array_x $columns] + 2.1}]
-set switch_y0 -4.5
-set switch_pitch 4.1
+# metal3 rails over the column, the four controls leave on the right. The unit drain leaves low on
+# metal4 to the drain channel; the unit gate climbs on metal3 and leaves 2 um higher to the gate
+# channel, so the two never run side by side.
 set rail_x [dict create dump 0.345 sum 2.055 vss 2.715 vgate 6.27 vdd 8.085]
 set control_y [dict create steer 0.85 steer_b 1.27 gate_on 1.69 gate_off 2.11]
-set exit_y [dict create unit_gate -0.85 unit_drain -1.27]
+set gate_exit {-0.5 -0.85 0.8}
+set drain_exit {-1.3 -1.45}
 
 proc switch_group {x y unit_gate unit_drain controls} {
-    global pins rail_x control_y exit_y lines
+    global pins rail_x control_y gate_exit drain_exit lines
     set devices {
         switch_wide   steer_b  dump       unit_drain
         switch_wide   steer    unit_drain sum
@@ -237,7 +332,7 @@ proc switch_group {x y unit_gate unit_drain controls} {
         set centre_x [expr {$x + 0.6 + 1.2 * $index}]
         getcell $cell child 0 0 parent $centre_x $y
         set device_pins $pins($cell)
-        foreach side {d s} net [list $left $right] {
+        foreach side {d s} {
             lassign [centre [dict get $device_pins $side]] contact_x contact_y
             set contact($index,$side) [list [expr {$centre_x + $contact_x}] [expr {$y + $contact_y}] \
                 [expr {$y + [lindex [dict get $device_pins $side] 1]}]]
@@ -255,7 +350,7 @@ proc switch_group {x y unit_gate unit_drain controls} {
     # controls out to the right edge
     dict for {control gate_x} $left_most {
         set track_y [expr {$y + [dict get $control_y $control]}]
-        rect m2 [expr {$gate_x - 0.15}] [expr {$track_y - 0.1}] [expr {$x + 9.2}] [expr {$track_y + 0.1}]
+        hwire m2 $gate_x [expr {$x + 9.05}] $track_y
         pin [dict get $controls $control] m2 [expr {$x + 8.9}] [expr {$track_y - 0.1}] [expr {$x + 9.2}] [expr {$track_y + 0.1}]
     }
 
@@ -267,9 +362,11 @@ proc switch_group {x y unit_gate unit_drain controls} {
         rect m1 $x1 $bottom $x2 [expr {$bottom + 0.18}]
     }
 
-    # unit drain and unit gate down to their exits, line_mid across to Mgg
-    set ug_y [expr {$y + [dict get $exit_y unit_gate]}]
-    set ud_y [expr {$y + [dict get $exit_y unit_drain]}]
+    # unit drain and unit gate down to their tracks, line_mid across to Mgg
+    lassign $gate_exit gate_exit_x gate_track_dy gate_stub_dy
+    lassign $drain_exit drain_exit_x drain_track_dy
+    set ug_y [expr {$y + $gate_track_dy}]
+    set ud_y [expr {$y + $drain_track_dy}]
     foreach {left net track_y} [list 0 unit_drain $ud_y 2 unit_gate $ug_y 3 line_mid $ug_y] {
         set stub_x [expr {([lindex $contact($left,s) 0] + [lindex $contact([expr {$left + 1}],d) 0]) / 2.0}]
         rect m1 [expr {$stub_x - 0.13}] [expr {$track_y - 0.15}] [expr {$stub_x + 0.13}] [lindex $contact($left,s) 1]
@@ -279,14 +376,21 @@ proc switch_group {x y unit_gate unit_drain controls} {
     lassign $contact(6,d) mid_x mid_y
     rect m1 [expr {$mid_x - 0.13}] [expr {$ug_y - 0.15}] [expr {$mid_x + 0.13}] $mid_y
     via 1 $mid_x $ug_y v h
-    rect m2 [expr {$stub(line_mid) - 0.15}] [expr {$ug_y - 0.1}] [expr {$mid_x + 0.15}] [expr {$ug_y + 0.1}]
-    foreach net {unit_gate unit_drain} track_y [list $ug_y $ud_y] line [list $unit_gate $unit_drain] {
-        set exit_x [expr {$x - 0.5}]
-        rect m2 [expr {$exit_x - 0.15}] [expr {$track_y - 0.1}] [expr {$stub($net) + 0.15}] [expr {$track_y + 0.1}]
-        via 2 $exit_x $track_y h H
-        via 3 $exit_x $track_y H h
-        lappend lines($line) [list $track_y $exit_x]
-    }
+    hwire m2 $stub(line_mid) $mid_x $ug_y
+
+    # exits: the drain on metal4 at its track, the gate up a metal3 jog to its own height
+    set exit_x [expr {$x + $drain_exit_x}]
+    hwire m2 $exit_x $stub(unit_drain) $ud_y
+    via 2 $exit_x $ud_y h H
+    via 3 $exit_x $ud_y H h
+    lappend lines($unit_drain) [list $ud_y $exit_x]
+    set exit_x [expr {$x + $gate_exit_x}]
+    set stub_y [expr {$y + $gate_stub_dy}]
+    hwire m2 $exit_x $stub(unit_gate) $ug_y
+    via 2 $exit_x $ug_y h v
+    vwire m3 $exit_x $ug_y $stub_y
+    via 3 $exit_x $stub_y v h
+    lappend lines($unit_gate) [list $stub_y $exit_x]
 
     # gate line plate over Mgc, whose drain and source are both on the line
     lassign $contact(4,s) plate_left
@@ -294,7 +398,7 @@ proc switch_group {x y unit_gate unit_drain controls} {
     rect m1 [expr {$plate_left - 0.13}] [expr {$y - 0.45}] [expr {$plate_right + 0.13}] [expr {$y - 0.035}]
 
     # stacks up to the rails
-    # the narrow devices' contacts get a longer metal1 pad, reaching down and away from their gates
+    # The narrow devices' contacts get a longer metal1 pad, reaching down and away from their gates.
     foreach {net stack_x stack_y pad} [list \
             dump [lindex $contact(0,d) 0] [lindex $contact(0,d) 1] V \
             sum [lindex $contact(1,s) 0] [lindex $contact(1,s) 1] V \
@@ -311,36 +415,32 @@ proc switch_group {x y unit_gate unit_drain controls} {
     rect m2 [expr {$vss_x - 0.1}] [expr {$y - 0.335}] [expr {$vss_x + 0.1}] [expr {$y + 0.385}]
 }
 
-set switches {}
-for {set segment 0} {$segment < 31} {incr segment} {
-    lappend switches gate_$segment drain_$segment \
-        [dict create steer seg_$segment steer_b seg_b_$segment gate_on gseg_$segment gate_off gseg_b_$segment]
-}
-foreach bit {0 1 2} {
-    lappend switches gate_b$bit drain_b$bit \
-        [dict create steer bin_$bit steer_b bin_b_$bit gate_on gbin_$bit gate_off gbin_b_$bit]
-}
-lappend switches gate_r drain_r [dict create steer rnd steer_b rnd_b gate_on grnd gate_off grnd_b]
+set switch_count [expr {[llength $switches] / 3}]
+set switch_y0 [expr {([array_y -1] - 6.2 + [array_y $rows] + 5.3) / 2.0 - ($switch_count - 1) * $switch_pitch / 2.0 - 0.35}]
 set index 0
 foreach {unit_gate unit_drain controls} $switches {
     switch_group $switch_x [expr {$switch_y0 + $index * $switch_pitch}] $unit_gate $unit_drain $controls
     incr index
 }
-set switch_top [expr {$switch_y0 + ($index - 1) * $switch_pitch + 2.3}]
-set switch_bottom [expr {$switch_y0 - 1.45}]
+set switch_top [expr {$switch_y0 + ($switch_count - 1) * $switch_pitch + 2.3}]
+for {set index 1} {$index < $switch_count} {incr index} {
+    set y [expr {$switch_y0 + ($index - 0.5) * $switch_pitch + [lindex $gate_exit 2]}]
+    hwire m4 $gate_channel_x [expr {$drain_channel_x - 0.5}] $y
+    via 3 $gate_channel_x $y v h
+}
 
-# metal3 lines over the array join the two rows of each group and its switch
-# Switches reach their lines on metal4; the gate line's own link to its rail is one more metal4 stub.
-set line_nets {}
-foreach {unit_gate unit_drain controls} $switches {lappend line_nets $unit_gate $unit_drain}
-lappend line_nets vgate
-set link_y [expr {$switch_y0 + 17 * $switch_pitch + 1.0}]
-lappend lines(vgate) [list $link_y [expr {$switch_x + [dict get $rail_x vgate]}]]
-via 3 [expr {$switch_x + [dict get $rail_x vgate]}] $link_y v h
-set index 0
-foreach net $line_nets {
-    set line_x($net) [expr {0.6 + $index * 0.42}]
-    incr index
+# metal3 lines: gate lines left of the array, drain lines right of it
+set gate_lines {vgate}
+set drain_lines {}
+foreach {unit_gate unit_drain controls} $switches {
+    lappend gate_lines $unit_gate
+    lappend drain_lines $unit_drain
+}
+foreach net $gate_lines index [lsearch -all $gate_lines *] {
+    set line_x($net) [expr {$gate_channel_x + (2 * $index + 1) * $gate_line_pitch}]
+}
+foreach net $drain_lines index [lsearch -all $drain_lines *] {
+    set line_x($net) [expr {$drain_channel_x + $index * $drain_line_pitch}]
 }
 
 # row tracks out to their lines
@@ -352,83 +452,81 @@ foreach key [array names via_x] {
         via 2 $line_x($net) $track($key) h v
         lappend lines($net) [list $track($key)]
     }
-    set y $track($key)
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
+    hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($key)
 }
 
-proc draw_lines {} {
-    global line_nets line_x lines
-    foreach net $line_nets {
-        set x $line_x($net)
-        set ys {}
-        foreach point $lines($net) {
-            lassign $point y exit_x
-            lappend ys $y
-            if {$exit_x ne ""} {
-                rect m4 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$exit_x + 0.15}] [expr {$y + 0.1}]
-                via 3 $x $y v h
-            }
-        }
-        rect m3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-    }
-}
 # boost diode: two rows of 12 under the array
 # Tracks cross each row over the devices: boost_drain on the drains, vss on the sources, and the
-# gate line above the poly contacts.
+# gate line above the poly contacts. The upper row's gate-line track runs on to the rail over the
+# switch column, which is the link between the gate channel and the switches.
 set diode_rows {-17.2 -10.2}
-set boost_line_x 43.5
-proc boost_row {y last_x} {
-    global pins lines line_x boost_line_x
+proc boost_row {y last_drain_x last_gate_x} {
+    global pins lines line_x boost_line_x ring_left
     set device_pins $pins(boost_diode)
     lassign [centre [dict get $device_pins d]] drain_dx
     lassign [centre [dict get $device_pins s]] source_dx
     set gate_top [expr {$y + [lindex [dict get $device_pins g] 3]}]
     set gate_track [expr {$y + 3.4}]
     for {set index 0} {$index < 12} {incr index} {
-        set x [expr {1.6 + 3.6 * $index}]
+        set x [expr {2.6 + 3.6 * $index}]
         getcell boost_diode child 0 0 parent $x $y
         via 1 [expr {$x + $drain_dx}] [expr {$y + 1.0}] v h
         via 1 [expr {$x + $source_dx}] [expr {$y - 1.0}] v h
         rect m1 [expr {$x - 0.13}] [expr {$gate_top - 0.1}] [expr {$x + 0.13}] [expr {$gate_track + 0.15}]
         via 1 $x $gate_track v h
     }
-    rect m2 [expr {1.6 + $drain_dx - 0.15}] [expr {$y + 0.9}] [expr {$last_x + 0.15}] [expr {$y + 1.1}]
-    rect m2 -1.85 [expr {$y - 1.1}] [expr {$x + $source_dx + 0.15}] [expr {$y - 0.9}]
-    via 1 -1.85 [expr {$y - 1.0}] v h
-    rect m2 1.45 [expr {$gate_track - 0.1}] [expr {$x + 0.15}] [expr {$gate_track + 0.1}]
-    lappend lines(vgate) [list $gate_track]
+    hwire m2 [expr {2.6 + $drain_dx}] $last_drain_x [expr {$y + 1.0}]
+    hwire m2 [expr {$ring_left + 0.25}] [expr {$x + $source_dx}] [expr {$y - 1.0}]
+    via 1 [expr {$ring_left + 0.25}] [expr {$y - 1.0}] v h
+    hwire m2 $line_x(vgate) [expr {max($x, $last_gate_x)}] $gate_track
     via 2 $line_x(vgate) $gate_track h v
+    lappend lines(vgate) [list $gate_track]
     via 2 $boost_line_x [expr {$y + 1.0}] h v
 }
-set boost_switch_x [expr {$switch_x + [dict get $rail_x vgate] - 0.255}]
-boost_row [lindex $diode_rows 0] $boost_line_x
-boost_row [lindex $diode_rows 1] [expr {$boost_switch_x - 0.255}]
-rect m3 [expr {$boost_line_x - 0.1}] [expr {[lindex $diode_rows 0] + 0.85}] [expr {$boost_line_x + 0.1}] [expr {[lindex $diode_rows 1] + 1.15}]
+set vgate_x [expr {$switch_x + [dict get $rail_x vgate]}]
+set boost_switch_x [expr {$vgate_x - 0.255}]
+boost_row [lindex $diode_rows 0] $boost_line_x 0
+boost_row [lindex $diode_rows 1] [expr {$boost_switch_x - 0.255}] $vgate_x
+vwire m3 $boost_line_x [expr {[lindex $diode_rows 0] + 1.0}] [expr {[lindex $diode_rows 1] + 1.0}]
+via 2 $vgate_x [expr {[lindex $diode_rows 1] + 3.4}] h v
 
-draw_lines
+# lines, each from its lowest point to its highest, with the switches' metal4 stubs
+foreach net [concat $gate_lines $drain_lines] {
+    set x $line_x($net)
+    set ys {}
+    foreach point $lines($net) {
+        lassign $point y exit_x
+        lappend ys $y
+        if {$exit_x ne ""} {
+            hwire m4 $x $exit_x $y
+            via 3 $x $y v h
+        }
+    }
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
 
 # output cascodes, boost switch and pull-down under the switch column
 # B and A share their source contact under the sum rail. The dump cascode, the boost switch and the
 # pull-down each stand with one contact under the rail of their net.
 set upper_y -9.0
 set lower_y -14.0
-proc cascode {name cell x y gate} {
+proc cascode {cell x y gate} {
     global pins
     getcell $cell child 0 0 parent $x $y
     set gate_box [dict get $pins($cell) g]
-    rect m1 [expr {$x - 0.13}] [expr {$y + [lindex $gate_box 1]}] [expr {$x + 0.13}] [expr {$y + [lindex $gate_box 3] + 0.3}]
-    pin $gate m1 [expr {$x - 0.13}] [expr {$y + [lindex $gate_box 1]}] [expr {$x + 0.13}] [expr {$y + [lindex $gate_box 3] + 0.3}]
+    set top [expr {$y + [lindex $gate_box 3] + 0.3}]
+    rect m1 [expr {$x - 0.13}] [expr {$y + [lindex $gate_box 1]}] [expr {$x + 0.13}] $top
+    pin $gate m1 [expr {$x - 0.13}] [expr {$y + [lindex $gate_box 1]}] [expr {$x + 0.13}] $top
 }
 set sum_x [expr {$switch_x + [dict get $rail_x sum]}]
 set dump_x [expr {$switch_x + [dict get $rail_x dump]}]
 set vss_x [expr {$switch_x + [dict get $rail_x vss]}]
-set vgate_x [expr {$switch_x + [dict get $rail_x vgate]}]
 set vdd_x [expr {$switch_x + [dict get $rail_x vdd]}]
-cascode b cascode [expr {$sum_x - 0.44}] $upper_y gate_b
-cascode a cascode [expr {$sum_x + 0.44}] $upper_y gate_a
-cascode d cascode [expr {$dump_x + 0.44}] $lower_y gate_d
-cascode boost boost_switch $boost_switch_x $upper_y boost
-cascode pull pull_down $boost_switch_x $lower_y pwr_b
+cascode cascode [expr {$sum_x - 0.44}] $upper_y gate_b
+cascode cascode [expr {$sum_x + 0.44}] $upper_y gate_a
+cascode cascode [expr {$dump_x + 0.44}] $lower_y gate_d
+cascode boost_switch $boost_switch_x $upper_y boost
+cascode pull_down $boost_switch_x $lower_y pwr_b
 pin ramp_dac m1 [expr {$sum_x - 0.88 - 0.13}] [expr {$upper_y - 0.9}] [expr {$sum_x - 0.88 + 0.13}] [expr {$upper_y + 0.7}]
 pin iout m1 [expr {$sum_x + 0.88 - 0.13}] [expr {$upper_y - 0.9}] [expr {$sum_x + 0.88 + 0.13}] [expr {$upper_y + 0.7}]
 
@@ -441,33 +539,33 @@ foreach {x y} [list $sum_x [expr {$upper_y + 0.5}] $vgate_x [expr {$upper_y - 0.
 }
 set vdd_y [expr {$lower_y - 0.85}]
 via 1 [expr {$dump_x + 0.88}] $vdd_y v h
-rect m2 [expr {$dump_x + 0.88 - 0.15}] [expr {$vdd_y - 0.1}] [expr {$vdd_x + 0.15}] [expr {$vdd_y + 0.1}]
+hwire m2 [expr {$dump_x + 0.88}] $vdd_x $vdd_y
 via 2 $vdd_x $vdd_y h v
 set pull_y [expr {$lower_y - 0.2}]
 via 1 [expr {$boost_switch_x - 0.255}] $pull_y v h
-rect m2 [expr {$vss_x - 0.15}] [expr {$pull_y - 0.1}] [expr {$boost_switch_x - 0.255 + 0.15}] [expr {$pull_y + 0.1}]
+hwire m2 $vss_x [expr {$boost_switch_x - 0.255}] $pull_y
 via 2 $vss_x $pull_y h v
 
 # ring of substrate taps
-set ring {-2.1 -21.5 55.5 138.5}
-lassign $ring left bottom right top
-foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 0.5}] $left [expr {$top - 0.5}] $right $top \
-                           $left $bottom [expr {$left + 0.5}] $top [expr {$right - 0.5}] $bottom $right $top] {
+foreach {x1 y1 x2 y2} [list $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.5}] \
+                           $ring_left [expr {$ring_top - 0.5}] $ring_right $ring_top \
+                           $ring_left $ring_bottom [expr {$ring_left + 0.5}] $ring_top \
+                           [expr {$ring_right - 0.5}] $ring_bottom $ring_right $ring_top] {
     rect psd $x1 $y1 $x2 $y2
     rect m1 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
 }
-via 1 $vss_x [expr {$top - 0.25}] h V
-via 2 $vss_x [expr {$top - 0.25}] V v
-via 1 $vss_x [expr {$bottom + 0.25}] h V
-via 2 $vss_x [expr {$bottom + 0.25}] V v
+foreach y [list [expr {$ring_top - 0.25}] [expr {$ring_bottom + 0.25}]] {
+    via 1 $vss_x $y h V
+    via 2 $vss_x $y V v
+}
 
 # rails over the switch column
 foreach {net low high} [list dump [expr {$lower_y + 0.3}] $switch_top sum [expr {$upper_y + 0.5}] $switch_top \
-                            vss [expr {$bottom + 0.25}] [expr {$top - 0.25}] vgate [expr {$lower_y + 0.1}] $switch_top \
-                            vdd $vdd_y $switch_top] {
+                            vss [expr {$ring_bottom + 0.25}] [expr {$ring_top - 0.25}] \
+                            vgate [expr {$lower_y + 0.1}] $switch_top vdd $vdd_y $switch_top] {
     set x [expr {$switch_x + [dict get $rail_x $net]}]
-    rect m3 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
+    vwire m3 $x $low $high
     if {$net ne "dump"} {
         pin $net m3 [expr {$x - 0.1}] [expr {$high - 0.5}] [expr {$x + 0.1}] [expr {$high + 0.15}]
     }
