@@ -211,14 +211,17 @@ proc unit {row column} {
     set source_bottom [expr {$y + [lindex $unit_s 1]}]
     set source_top [expr {$y + [lindex $unit_s 3]}]
 
-    set shield_x [expr {$x + 0.8}]
+    # shield to the next unit
     if {$column < $columns} {
-    rect poly [expr {$shield_x - 0.075}] [expr {$y - 5.7}] [expr {$shield_x + 0.075}] [expr {$y + 5.2}]
-    rect poly [expr {$shield_x - 0.15}] [expr {$y - 5.7}] [expr {$shield_x + 0.15}] [expr {$y - 5.4}]
-    rect pc [expr {$shield_x - 0.08}] [expr {$y - 5.63}] [expr {$shield_x + 0.08}] [expr {$y - 5.47}]
-    rect m1 [expr {$shield_x - 0.13}] $rail_top [expr {$shield_x + 0.13}] [expr {$y - 5.42}]
-    rect m1 [expr {$shield_x - 0.08}] [expr {$y - 5.42}] [expr {$shield_x + 0.08}] [expr {$y + 5.2}]
+        set shield_x [expr {$x + 0.8}]
+        rect poly [expr {$shield_x - 0.075}] [expr {$y - 5.7}] [expr {$shield_x + 0.075}] [expr {$y + 5.2}]
+        rect poly [expr {$shield_x - 0.15}] [expr {$y - 5.7}] [expr {$shield_x + 0.15}] [expr {$y - 5.4}]
+        rect pc [expr {$shield_x - 0.08}] [expr {$y - 5.63}] [expr {$shield_x + 0.08}] [expr {$y - 5.47}]
+        rect m1 [expr {$shield_x - 0.13}] $rail_top [expr {$shield_x + 0.13}] [expr {$y - 5.42}]
+        rect m1 [expr {$shield_x - 0.08}] [expr {$y - 5.42}] [expr {$shield_x + 0.08}] [expr {$y + 5.2}]
     }
+
+    # drain, gate and source
 
     if {$drain eq "vss"} {
         rect m1 [expr {$strip_x - 0.13}] $rail_top [expr {$strip_x + 0.13}] $drain_top
