@@ -38,6 +38,7 @@ signoff: all
 	@echo "signoff/pending, the items not met or not built yet:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/scout_bias_array.toml
 
 test: unit logic-smoke signoff
 

@@ -1,6 +1,6 @@
 array_dnl: the drawn array alone, every code in turn
-* every unit gate stays on the line and the dump cascode is on, as in a calibration; cascode A carries
-* the sum to iout under a bench copy of the booster; codes fall from 255 to 0, 200 ns each, after 2 us
+* every unit gate stays on the line and the dump cascode is on, as in a calibration. Cascode A carries
+* the sum to iout under a bench copy of the booster, and the codes fall from 255 to 0, 200 ns each, after 2 us
 
 .param code_start=2u code_period=200n
 
@@ -11,24 +11,24 @@ Vlow low_source 0 0
 * gate line from a pmos mirror of the bench's 0.75 uA, as ibias_dac
 Iline line_ref 0 0.75u
 XMline_diode line_ref line_ref vdd vdd sg13_lv_pmos w=2u l=4u  ; long, so the 0.3 V drain difference moves the copy little
-XMline_out vgate line_ref vdd vdd sg13_lv_pmos w=2u l=4u
+XMline_out vgate line_ref vdd vdd sg13_lv_pmos w=2u l=4u  ; 1:1, 0.75 uA into the replica
 
 * dump cascode gate, a copy of the bias generator's vcas branch at its 0.1 uA
 Icascode vdd vcas 0.1u
-XMcascode vcas vcas cascode_foot 0 sg13_lv_nmos w=0.5u l=2.5u
-XRcascode cascode_foot 0 0 rhigh w=0.5u l=41u b=19
+XMcascode vcas vcas cascode_foot 0 sg13_lv_nmos w=0.5u l=2.5u  ; as XM23 of bias_gen
+XRcascode cascode_foot 0 0 rhigh w=0.5u l=41u b=19  ; as XR2, 0.27 V
 Rgate_d vcas gate_d 200
 
 * booster copy driving cascode A, as dac_control holds the sum node in hold
-XMreg_ref reg_ref vgate 0 0 sg13_lv_nmos w=0.5u l=10u m=4
+XMreg_ref reg_ref vgate 0 0 sg13_lv_nmos w=0.5u l=10u m=4  ; four units, 63 nA
 XMreg_diode reg_ref reg_ref vdd vdd sg13_lv_pmos w=0.5u l=4u
-XMreg_load gate_a reg_ref vdd vdd sg13_lv_pmos w=0.5u l=4u
-XMreg_sense gate_a sum 0 0 sg13_lv_nmos w=0.5u l=2.5u
-XCreg gate_a 0 cap_cmim w=3u l=3u
+XMreg_load gate_a reg_ref vdd vdd sg13_lv_pmos w=0.5u l=4u  ; same current as the diode
+XMreg_sense gate_a sum 0 0 sg13_lv_nmos w=0.5u l=2.5u  ; four units' W/L, so the sum node sits at the gate line
+XCreg gate_a 0 cap_cmim w=3u l=3u  ; 14 fF, as XCrb
 
 * a pedestal of 32 unit copies on the sum node keeps cascode A and its regulation above 0.5 uA, so the
-* lowest codes settle within their 200 ns; a constant current leaves every step of the staircase as it is
-XMpedestal sum vgate 0 0 sg13_lv_nmos w=0.5u l=10u m=32
+* lowest codes settle within their 200 ns. A constant current leaves every step of the staircase as it is.
+XMpedestal sum vgate 0 0 sg13_lv_nmos w=0.5u l=10u m=32  ; 0.5 uA
 
 * static lines through 200 Ohm: B off, every unit gate on, rounding cell to the dump, no boost or sleep
 Rgate_b low_source gate_b 200
@@ -44,7 +44,7 @@ Vramp ramp_dac 0 {vdd}
 Vout out_source 0 {vout}
 Rout out_source out_mid 1k
 Vsense out_mid iout 0
-XCout iout 0 cap_cmim w=25.8u l=25.8u
+XCout iout 0 cap_cmim w=25.8u l=25.8u  ; 1 pF
 
 * a code line pair: the steering line and its complement through 200 Ohm, 1 ns edges
 .subckt segment_line steer steer_b off_at=1

@@ -41,10 +41,10 @@ Xcmpb vdd vss ramp_dac vref req_dac az samp cal icmp_b comparator
 Xarb vdd vss req_ref req_dac gnt_ref gnt_dac arbiter
 
 * estimated wire loads
-Cw_vgate vgate vss 60f  ; gate line across the array
-Cw_sum sum vss 30f  ; summing node across the array to both cascodes and the booster
+* The drawn array's extraction holds the gate line, the summing node and iout up to its edge, so their
+* estimates (60, 30 and 40 fF) are gone. The summing node keeps its short run out to the booster.
+Cw_sum sum vss 5f  ; from the array's edge to the booster in dac_control
 Cw_vcas vcas vss 30f
-Cw_iout iout vss 40f
 Cw_ramp_ref ramp_ref vss 100f  ; ten times ramp_dac's, kept so in the drawing
 Cw_ramp_dac ramp_dac vss 10f
 Cw_iref iref vss 20f

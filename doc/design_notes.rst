@@ -283,3 +283,117 @@ The rows held at the typical corner alone (comparator on-current, bias
 generator hold current) exceed their typical-corner budgets at the fast
 crossings by design, since the bias follows the corners: 10.0 uA and
 0.49 uA.
+
+Array layout
+------------
+
+``layout/dac_array.tcl`` draws ``dac_array`` in Magic from the kit's device
+generator. ``make layout`` runs it and ``make picture`` draws
+``doc/dac_array.png``. The units are turned by 90 degrees, drain up, and stand
+in 10 rows of 32 inside a ring of dummy units whose gates, drains and sources
+are on vss. Rows r and 9 - r form a pair, and each group of 8 units (a
+segment, six for the replica, two for the binary units and the rounding
+cell) takes columns j, 8 + j, 23 - j and 31 - j of both rows, so every
+segment is centred on the array. Gate tracks cross the units and reach their
+metal3 lines in a channel left of the array. Drain tracks run in a channel
+above each row and reach their lines right of it, beside the column of 35
+switch groups. vss shields stand between neighbouring units (poly under
+metal1), between gate tracks and between gate lines, a vss plate covers each
+row, and the switches' gate stubs cross the array on metal4 with a vss stub
+between each two. The boost diode (two rows of 12) lies under the array, the
+output cascodes, boost switch and pull-down under the switch column, and a
+substrate tap runs under every source rail and around the cell.
+
+Figures are from ``signoff run signoff/scout_bias_array.toml``, which passed
+whole on 2026-12-21 (DRC, LVS, extraction, the DNL row and the planted fault),
+and from ``signoff sim`` for the slow and fast samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - Area
+     - 29,215 um2, about 130 x 225 um
+   * - Devices drawn
+     - 682: 305 units, 103 dummies, 245 in the switch groups, 24 boost
+       diodes, the boost switch, pull-down and three cascodes
+   * - DRC, kit's KLayout deck
+     - no error
+   * - LVS, Magic and netgen
+     - match
+   * - Wiring capacitance, every net
+     - 7.1 pF, of which the gate line 0.81 pF, the summing node 34 fF,
+       dump 23 fF, iout 0.3 fF, a steered drain 40 to 46 fF
+   * - Coupling from the steered drains to the gate network
+     - 70 fF in all, at most 3.0 fF a drain
+   * - Coupling between gates of different cells and the gate line
+     - 58 fF in all
+   * - ``dnl_drawn``, 5 mismatch samples a corner
+     - typ 0.28 to 0.48, slow 0.33 to 0.52, fast 0.23 to 0.43 LSB, against
+       0.9 LSB
+   * - ``array_dnl`` without mismatch, typ
+     - 0.12 LSB
+   * - CPU time
+     - 182 to 196 s an ``array_dnl`` run extracted (54 s on the schematic),
+       19 CPU-minutes and 12.5 minutes on two cores for the whole run
+   * - Planted fault (a binary unit on the wrong drain)
+     - caught by LVS
+
+``array_dnl`` feeds the gate line from a pmos mirror of a 0.75 uA bench
+source, drives the dump cascode from a copy of the bias generator's vcas
+branch and cascode A from a copy of the booster, holds every unit gate on the
+line as in a calibration, and steps the code from 255 to 0, 200 ns a code. A
+pedestal of 32 unit copies on the summing node keeps cascode A above 0.5 uA,
+so that the lowest codes settle within their step. It adds a constant to
+every code and leaves each step as it is. The row's mismatch samples run at
+the typical corner, as the locked row is written, and slow and fast were run
+by ``signoff sim --corner slow,fast --samples 5``.
+
+First drawn array, DNL of 4.3 LSB without mismatch
+   Drain strips crossed their own gates, and drain and gate tracks and lines
+   ran side by side 0.42 um apart, which gave 60 to 110 fF from each steered
+   drain to the gate network, 2.1 pF in all. Every steering step moved those
+   drains by the dump to sum difference and left the gate line a glitch that
+   outlasted the 200 ns step. With these capacitors taken out of the
+   netlist the same run gave 0.22 LSB. Drains and gates now have their own
+   regions and channels, which leaves at most 3.0 fF a drain.
+
+Lowest codes did not settle in 200 ns
+   Each steered drain's wiring is charged from the summing node whenever its
+   cell steers: 80 fF with tracks and lines at 0.42 um, 43 fF at 0.84 um,
+   against about 2 fF in the schematic. At codes 1 to 3 the output loop
+   runs on 16 to 50 nA and rang for several hundred ns, and code 1 read 0.5
+   to 0.7 LSB low. Drain tracks and lines stand 0.84 um apart, and the bench
+   has the pedestal.
+
+Gates of neighbouring cells coupled
+   Poly of neighbouring units 0.25 um apart, with gate tracks and lines side
+   by side, gave 8 fF between neighbouring cells and 1.3 pF in all. At the
+   hand-over the unselected gates fall to vss and would pull the line with
+   them. The unit pitch went from 1.3 to 1.6 um for the poly and metal1
+   shields, and the other shields were added, which leaves 58 fF.
+
+Minimum area, latch-up and spacing errors
+   Lone via pads were under the minimum metal area and are longer now. The
+   middle of the array was more than 20 um from a substrate tie (LU.b), so a
+   tap runs under every source rail. Rail ends and the boost diodes stood too
+   close to the ring and were moved.
+
+Giant junction on the gate line, open
+   Magic's extraction gives a device whose source and drain are one net the
+   whole metal1 area of that net as its source junction. One dummy on vss
+   gets 1,000 um2, which is harmless, and one charge-compensation device of a
+   switch group (``XMgc``, both ends on the gate line) gets 208 um2 and
+   1.9 mm, about 0.4 pF of junction on the gate line in the extracted
+   netlist, which the drawn device does not have. It is left as extracted.
+
+With ``dac_array`` drawn, ``signoff/scout_bias.toml`` gives it its layout, so
+every whole-circuit row simulates the extraction (the run log names only
+``bias_gen`` and ``dac_control`` as schematics), and the top level lost the
+estimates of the gate line, the summing node and ``iout``. At typ without
+mismatch the whole-circuit ``dnl`` bench gave 0.54 LSB, at code 1, from the
+low-code settling above, against 0.05 LSB on the schematic, and ``calibrate``
+gave ``done`` 8.53 us after ``en`` with 1.982 uA (-0.9%) at ``done``. Its
+later windows fall after the end of that deck's run, so its other figures
+were not measured.

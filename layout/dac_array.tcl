@@ -10,8 +10,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a via with its metal pads; each pad runs along x (h) or along y (v), capitals for a lone pad of
-# the minimum area
+# a via with its metal pads
+# Each pad runs along x (h) or along y (v), and a capital gives a lone pad the minimum metal area.
 proc via {level x y {lower h} {upper h}} {
     set metals {m1 m2 m3 m4}
     foreach metal [lrange $metals [expr {$level - 1}] $level] dir [list $lower $upper] {
@@ -136,7 +136,7 @@ proc array_y {row} {global row_pitch; expr {($row + 1) * $row_pitch}}
 proc drain_net {net} {string match drain_* $net}
 
 # unit array
-# 10 rows of 32 units inside a ring of dummies; row r pairs with row 9 - r. Group j of a row takes
+# 10 rows of 32 units inside a ring of dummies, and row r pairs with row 9 - r. Group j of a row takes
 # columns j, 8 + j, 23 - j and 31 - j, so each group of 8 units in a pair of rows is centred on the array.
 set groups {
     {replica 0 1 2 3 4 5 6}
@@ -274,7 +274,7 @@ for {set row -1} {$row <= $rows} {incr row} {
 # The gate shields end on the dummy columns' vss strips and meet the shield lines of the gate channel.
 # Under each drain channel a vss track on metal2 runs between the drain tracks and the ends of the
 # units' gates. A vss plate on metal3 covers each row against the switches' gate stubs, which cross the
-# array on metal4 with a vss stub between each two; the plates are tied to the next row's rail.
+# array on metal4 with a vss stub between each two. The plates are tied to the next row's rail.
 set shield_x [list [expr {[array_x -1] + [lindex [centre $unit_d] 0]}] \
                    [expr {[array_x $columns] + [lindex [centre $unit_d] 0]}]]
 set shield_lines [expr {[llength $switches] / 3 + 2}]
@@ -311,7 +311,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # Devices run left to right as Md Ma Mgd Mg2 Mg1 Mgc Mgg of dac_switch, each with its left contact
 # on the first net named. The supply, sum, dump and gate-line contacts rise on stacked vias to vertical
 # metal3 rails over the column, the four controls leave on the right. The unit drain leaves low on
-# metal4 to the drain channel; the unit gate climbs on metal3 and leaves 2 um higher to the gate
+# metal4 to the drain channel, and the unit gate climbs on metal3 and leaves 2 um higher to the gate
 # channel, so the two never run side by side.
 set rail_x [dict create dump 0.345 sum 2.055 vss 2.715 vgate 6.27 vdd 8.085]
 set control_y [dict create steer 0.85 steer_b 1.27 gate_on 1.69 gate_off 2.11]

@@ -93,6 +93,10 @@ verdict of that run was `SIGNOFF OPEN`: every failing item stands in
 | `fail` with `iref` open | 1 | 1 | all |
 | Bias generator current powered down | at most 10 nA | 12.5 nA (pending) | fast |
 
+Since that run the DAC array is drawn, and the whole-circuit rows simulate
+its extraction. Its own configuration holds the DNL of the drawn array alone,
+and its figures are in the design notes, section Array layout.
+
 The power bench, with the logic as kit-cell transistors, does not complete
 yet (see `signoff/pending` and the design notes). The co-simulated wake-up
 bench of the same run gives the analog blocks alone, without the logic: 57.0,
@@ -111,7 +115,9 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 | Command | What it does |
 |---|---|
 | `make calibrate` | builds the logic and runs one calibration of the whole circuit at the typical corner, printing the error, the time to done, the code and fail |
-| `make test` | the unit tests of the measures, the logic's Icarus smoke bench, and `signoff run signoff/scout_bias.toml` whole, after printing `signoff/pending`; `.ci/run` calls it |
+| `make layout` | draws the DAC array in Magic (`layout/dac_array.tcl`, the kit's device generators) into `build/layout` |
+| `make picture` | redraws `doc/dac_array.png` from that layout with KLayout |
+| `make test` | the unit tests of the measures, the logic's Icarus smoke bench, and `signoff run` whole on `signoff/scout_bias.toml` and `signoff/scout_bias_array.toml`, after printing `signoff/pending`; `.ci/run` calls it |
 
 CPU time of that run, by bench (ngspice runs on one thread each; the run
 used 8 cores):
@@ -142,6 +148,7 @@ of wall time.
 | benches/ | ngspice decks, the shared bench stimulus, and `measure.py`, which turns the decks' raw measures into figures |
 | rtl/ | the logic, its co-simulation wrapper, the yosys scripts and `logic.mk` |
 | tb/ | the logic's Icarus smoke bench |
-| signoff/ | the configuration, the copy of the locked limits and `pending` |
-| doc/ | design review and design notes |
-| tests/ | unit tests of the measures |
+| layout/ | the Magic script of the drawn DAC array and the KLayout script of its picture |
+| signoff/ | the configurations (whole circuit, drawn array), the copies of the locked limits and `pending` |
+| doc/ | design review, design notes and the picture of the drawn array |
+| tests/ | unit tests of the measures, and the planted faults in `faults/` |
