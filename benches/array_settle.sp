@@ -1,6 +1,7 @@
 array_settle: output current after output steps and a segment step, code 128 on cascode A
 .include cells/bias_gen.spice
 .include cells/dac_array.spice
+.include cells/dac_control.spice
 .options method=gear reltol=1e-4
 
 * event times: 0.5 us for each output step; 1 us for each segment step, whose tail is the gate line's
@@ -12,12 +13,13 @@ vsupply vdd 0 {vdd}
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 
-* hold state: outsel and rnd high, cal and boost low
+* hold state: outsel and rnd high, cal, rampsel and boost low; each cell's gate line follows its steering
 rpwr high_source pwr 200
 routsel high_source outsel 200
 rrnd high_source rnd 200
 rboost low_source boost 200
 rcal low_source cal 200
+rrampsel low_source rampsel 200
 
 * code 128: seg_0 to seg_14 on, seg_15 switched off and on, the rest off
 rcode_on high_source code_on 200
@@ -32,12 +34,36 @@ xmla icmp_a icmp_a 0 0 sg13_lv_nmos w=2u l=2u
 xmlb icmp_b icmp_b 0 0 sg13_lv_nmos w=2u l=2u
 
 * array, its loop joined as in scout_bias, output current read at its pin
-xarray vdd 0 vgate vcas iout_pin ramp_dac pwr boost cal outsel rnd
-+ code_on code_on code_on code_on code_on code_on code_on code_on
-+ code_on code_on code_on code_on code_on code_on code_on segment
-+ code_off code_off code_off code_off code_off code_off code_off code_off
-+ code_off code_off code_off code_off code_off code_off code_off
-+ code_off code_off code_off array_loop array_loop dac_array
+xarray vdd 0 vgate sum iout_pin ramp_dac gate_a gate_b gate_d boost pwr_b code_on xseg_b_0 code_on
++ xseg_b_1 code_on xseg_b_2 code_on xseg_b_3 code_on xseg_b_4 code_on xseg_b_5 code_on xseg_b_6
++ code_on xseg_b_7 code_on xseg_b_8 code_on xseg_b_9 code_on xseg_b_10 code_on xseg_b_11 code_on
++ xseg_b_12 code_on xseg_b_13 code_on xseg_b_14 segment xseg_b_15 code_off xseg_b_16 code_off
++ xseg_b_17 code_off xseg_b_18 code_off xseg_b_19 code_off xseg_b_20 code_off xseg_b_21 code_off
++ xseg_b_22 code_off xseg_b_23 code_off xseg_b_24 code_off xseg_b_25 code_off xseg_b_26 code_off
++ xseg_b_27 code_off xseg_b_28 code_off xseg_b_29 code_off xseg_b_30 code_off xbin_b_0 code_off
++ xbin_b_1 code_off xbin_b_2 rnd xrnd_b code_on xgseg_b_0 code_on xgseg_b_1 code_on xgseg_b_2
++ code_on xgseg_b_3 code_on xgseg_b_4 code_on xgseg_b_5 code_on xgseg_b_6 code_on xgseg_b_7 code_on
++ xgseg_b_8 code_on xgseg_b_9 code_on xgseg_b_10 code_on xgseg_b_11 code_on xgseg_b_12 code_on
++ xgseg_b_13 code_on xgseg_b_14 segment xgseg_b_15 code_off xgseg_b_16 code_off xgseg_b_17 code_off
++ xgseg_b_18 code_off xgseg_b_19 code_off xgseg_b_20 code_off xgseg_b_21 code_off xgseg_b_22
++ code_off xgseg_b_23 code_off xgseg_b_24 code_off xgseg_b_25 code_off xgseg_b_26 code_off
++ xgseg_b_27 code_off xgseg_b_28 code_off xgseg_b_29 code_off xgseg_b_30 code_off xgbin_b_0
++ code_off xgbin_b_1 code_off xgbin_b_2 rnd xgrnd_b dac_array
+xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d array_loop
++ array_loop code_on xseg_b_0 code_on xseg_b_1 code_on xseg_b_2 code_on xseg_b_3 code_on xseg_b_4
++ code_on xseg_b_5 code_on xseg_b_6 code_on xseg_b_7 code_on xseg_b_8 code_on xseg_b_9 code_on
++ xseg_b_10 code_on xseg_b_11 code_on xseg_b_12 code_on xseg_b_13 code_on xseg_b_14 segment
++ xseg_b_15 code_off xseg_b_16 code_off xseg_b_17 code_off xseg_b_18 code_off xseg_b_19 code_off
++ xseg_b_20 code_off xseg_b_21 code_off xseg_b_22 code_off xseg_b_23 code_off xseg_b_24 code_off
++ xseg_b_25 code_off xseg_b_26 code_off xseg_b_27 code_off xseg_b_28 code_off xseg_b_29 code_off
++ xseg_b_30 code_off xbin_b_0 code_off xbin_b_1 code_off xbin_b_2 rnd xrnd_b code_on xgseg_b_0
++ code_on xgseg_b_1 code_on xgseg_b_2 code_on xgseg_b_3 code_on xgseg_b_4 code_on xgseg_b_5 code_on
++ xgseg_b_6 code_on xgseg_b_7 code_on xgseg_b_8 code_on xgseg_b_9 code_on xgseg_b_10 code_on
++ xgseg_b_11 code_on xgseg_b_12 code_on xgseg_b_13 code_on xgseg_b_14 segment xgseg_b_15 code_off
++ xgseg_b_16 code_off xgseg_b_17 code_off xgseg_b_18 code_off xgseg_b_19 code_off xgseg_b_20
++ code_off xgseg_b_21 code_off xgseg_b_22 code_off xgseg_b_23 code_off xgseg_b_24 code_off
++ xgseg_b_25 code_off xgseg_b_26 code_off xgseg_b_27 code_off xgseg_b_28 code_off xgseg_b_29
++ code_off xgseg_b_30 code_off xgbin_b_0 code_off xgbin_b_1 code_off xgbin_b_2 rnd xgrnd_b dac_control
 vsense iout iout_pin 0
 
 * output stepped 0.4 -> 0.8 -> 0.4 V with 1 ns edges, through 1 kOhm and 1 pF
@@ -52,9 +78,8 @@ rramp ramp_source ramp_dac 1k
 xramp_load ramp_dac 0 cap_cmim w=36.5u l=36.5u
 
 * wire loads as in scout_bias
-cw_vgate vgate 0 60f
 cw_vcas vcas 0 30f
-cw_iout iout 0 40f
+cw_sum sum 0 5f
 cw_ramp_dac ramp_dac 0 10f
 cw_loop array_loop 0 5f
 
@@ -67,7 +92,7 @@ cw_loop array_loop 0 5f
 .nodeset v(xbias.core_x_low)={0.231-0.07*corner_index} v(xbias.core_y_low)={0.231-0.07*corner_index}
 .nodeset v(xbias.tail)={0.308-0.045*corner_index} v(xbias.start)=0
 .nodeset v(vgate)={0.199-0.07*corner_index} v(vcas)={0.558-0.102*corner_index}
-.nodeset v(xarray.reg_ref)={0.766+0.175*corner_index} v(xarray.sum)={0.228-0.072*corner_index}
+.nodeset v(xcontrol.reg_ref)={0.766+0.175*corner_index} v(sum)={0.228-0.072*corner_index}
 .nodeset v(array_loop)={0.56-0.173*corner_index}
 
 .control

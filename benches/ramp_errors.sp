@@ -31,10 +31,32 @@ Vlow low 0 0
 
 * blocks: the array at code 0 leaves only its cascode b on ramp_dac
 Xbias vdd 0 pwr low cal vgate vcas icmp_a icmp_b loop loop bias_gen
-Xarray vdd 0 vgate vcas iout ramp_dac pwr low cal low low
-+ low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low array_loop array_loop dac_array
+xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d low pwr_b low xseg_b_0 low xseg_b_1 low
++ xseg_b_2 low xseg_b_3 low xseg_b_4 low xseg_b_5 low xseg_b_6 low xseg_b_7 low xseg_b_8 low
++ xseg_b_9 low xseg_b_10 low xseg_b_11 low xseg_b_12 low xseg_b_13 low xseg_b_14 low xseg_b_15 low
++ xseg_b_16 low xseg_b_17 low xseg_b_18 low xseg_b_19 low xseg_b_20 low xseg_b_21 low xseg_b_22 low
++ xseg_b_23 low xseg_b_24 low xseg_b_25 low xseg_b_26 low xseg_b_27 low xseg_b_28 low xseg_b_29 low
++ xseg_b_30 low xbin_b_0 low xbin_b_1 low xbin_b_2 low xrnd_b cal xgseg_b_0 cal xgseg_b_1 cal
++ xgseg_b_2 cal xgseg_b_3 cal xgseg_b_4 cal xgseg_b_5 cal xgseg_b_6 cal xgseg_b_7 cal xgseg_b_8 cal
++ xgseg_b_9 cal xgseg_b_10 cal xgseg_b_11 cal xgseg_b_12 cal xgseg_b_13 cal xgseg_b_14 cal
++ xgseg_b_15 cal xgseg_b_16 cal xgseg_b_17 cal xgseg_b_18 cal xgseg_b_19 cal xgseg_b_20 cal
++ xgseg_b_21 cal xgseg_b_22 cal xgseg_b_23 cal xgseg_b_24 cal xgseg_b_25 cal xgseg_b_26 cal
++ xgseg_b_27 cal xgseg_b_28 cal xgseg_b_29 cal xgseg_b_30 cal xgbin_b_0 cal xgbin_b_1 cal xgbin_b_2
++ cal xgrnd_b dac_array
+xcontrol vdd 0 vgate vcas sum pwr pwr_b low cal cal gate_a gate_b gate_d array_loop array_loop low
++ xseg_b_0 low xseg_b_1 low xseg_b_2 low xseg_b_3 low xseg_b_4 low xseg_b_5 low xseg_b_6 low
++ xseg_b_7 low xseg_b_8 low xseg_b_9 low xseg_b_10 low xseg_b_11 low xseg_b_12 low xseg_b_13 low
++ xseg_b_14 low xseg_b_15 low xseg_b_16 low xseg_b_17 low xseg_b_18 low xseg_b_19 low xseg_b_20 low
++ xseg_b_21 low xseg_b_22 low xseg_b_23 low xseg_b_24 low xseg_b_25 low xseg_b_26 low xseg_b_27 low
++ xseg_b_28 low xseg_b_29 low xseg_b_30 low xbin_b_0 low xbin_b_1 low xbin_b_2 low xrnd_b cal
++ xgseg_b_0 cal xgseg_b_1 cal xgseg_b_2 cal xgseg_b_3 cal xgseg_b_4 cal xgseg_b_5 cal xgseg_b_6 cal
++ xgseg_b_7 cal xgseg_b_8 cal xgseg_b_9 cal xgseg_b_10 cal xgseg_b_11 cal xgseg_b_12 cal xgseg_b_13
++ cal xgseg_b_14 cal xgseg_b_15 cal xgseg_b_16 cal xgseg_b_17 cal xgseg_b_18 cal xgseg_b_19 cal
++ xgseg_b_20 cal xgseg_b_21 cal xgseg_b_22 cal xgseg_b_23 cal xgseg_b_24 cal xgseg_b_25 cal
++ xgseg_b_26 cal xgseg_b_27 cal xgseg_b_28 cal xgseg_b_29 cal xgseg_b_30 cal xgbin_b_0 cal
++ xgbin_b_1 cal xgbin_b_2 cal xgrnd_b dac_control
 Vout iout 0 {vout}
-Xramps vdd 0 ramp_ref ramp_dac iref vref vcas rst_ramp cal samp az low ramps
+Xramps vdd 0 ramp_ref ramp_dac iref vref vcas rst_ramp cal samp az ramps
 Xcmpa vdd 0 ramp_ref vref req_ref az samp cal icmp_a comparator
 Xcmpb vdd 0 ramp_dac vref req_dac az samp cal icmp_b comparator
 Xarb vdd 0 req_ref req_dac gnt_ref gnt_dac arbiter
