@@ -54,6 +54,11 @@ Vseg29 seg_29 0 pwl(0 {vdd} 5200n {vdd} 5201n 0)
 Vseg30 seg_30 0 pwl(0 {vdd} 3600n {vdd} 3601n 0)
 
 Xbias vdd 0 pwr boost cal vgate vcas icmp_a icmp_b bias_loop bias_loop bias_gen
+* a pedestal of 32 unit copies on the sum node keeps cascode A and its regulation above 0.5 uA, so the
+* lowest codes settle within their 200 ns with the drawn drains' wiring. A constant current leaves every
+* step of the staircase as it is.
+XMpedestal sum vgate 0 0 sg13_lv_nmos w=0.5u l=10u m=32  ; 0.5 uA
+
 Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1 seg_2
 + seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5 seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8 seg_9 seg_b_9
 + seg_10 seg_b_10 seg_11 seg_b_11 seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14 seg_15 seg_b_15 seg_16
