@@ -43,10 +43,12 @@ proc pin {name layer x1 y1 x2 y2} {
 # device cells from the kit's generator
 # Each cell is drawn once and placed by reference. Its contacts are read back from the saved cell, so
 # the wiring follows the generator: d is the left contact, s the right one, g the poly contact on top.
-proc device {name w l polycov} {
+# A thick-oxide device (kind hv) is drawn in hv diffusion, from which Magic grows the ThickGateOx
+# marker when it writes the GDS.
+proc device {name w l polycov {kind lv}} {
     load $name
     box 0 0 0 0
-    sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] \
+    sg13g2::sg13_${kind}_nmos_draw [dict merge [sg13g2::sg13_${kind}_nmos_defaults] \
         [list w $w l $l polycov $polycov topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]]
     save $name
     set file [open $name.mag]
@@ -57,7 +59,7 @@ proc device {name w l polycov} {
     set pins {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\w+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2] && $layer in {ndiffc polycont}} {
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2] && $layer in {ndiffc hvndiffc polycont}} {
             set box [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
             if {$layer eq "polycont"} {
                 dict set pins g $box
@@ -85,10 +87,11 @@ proc turned {box} {
 # the unit's poly contact covers 80% of its gate, so it ends 1 um short of the drain contact
 set unit_pins [device unit 0.5 10 80]
 foreach pin {d s g} {set unit_$pin [turned [dict get $unit_pins $pin]]}
-foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.3 0.13 100 switch_narrow 0.15 0.13 100 \
+foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.23 0.13 100 switch_narrow 0.15 0.13 100 \
                             cascode 2 0.5 100 boost_diode 5.3 2.5 50 boost_switch 4 0.13 100 pull_down 1 0.13 100} {
     set pins($name) [device $name $w $l $polycov]
 }
+set pins(switch_thick) [device switch_thick 0.3 0.45 100 hv]
 
 load $out
 
@@ -117,7 +120,7 @@ set drain_line_pitch 0.84
 set boost_line_x 87.0
 set switch_x 119.0
 set switch_pitch 4.1
-set ring {-0.6 -21.5 129.0 203.6}
+set ring {-0.6 -21.5 129.7 203.6}
 
 # switch groups: unit nets and control ports
 set switches {}
@@ -312,8 +315,10 @@ for {set row 0} {$row < $rows} {incr row} {
 # on the first net named. The supply, sum, dump and gate-line contacts rise on stacked vias to vertical
 # metal3 rails over the column, the four controls leave on the right. The unit drain leaves low on
 # metal4 to the drain channel, and the unit gate climbs on metal3 and leaves 2 um higher to the gate
-# channel, so the two never run side by side.
-set rail_x [dict create dump 0.345 sum 2.055 vss 2.715 vgate 6.27 vdd 8.085]
+# channel, so the two never run side by side. Devices stand 1.2 um apart, but Mgd is thick oxide, and
+# the ThickGateOx marker that Magic grows 0.27 um around its diffusion must keep 0.27 um from thin
+# diffusion (TGO.b): its neighbours stand 1.55 um off.
+set rail_x [dict create dump 0.345 sum 2.055 vss 2.935 vgate 6.97 vdd 8.785]
 set control_y [dict create steer 0.85 steer_b 1.27 gate_on 1.69 gate_off 2.11]
 set gate_exit {-0.5 -0.85 0.8}
 set drain_exit {-1.3 -1.45}
@@ -321,18 +326,18 @@ set drain_exit {-1.3 -1.45}
 proc switch_group {x y unit_gate unit_drain controls} {
     global pins rail_x control_y gate_exit drain_exit lines
     set devices {
-        switch_wide   steer_b  dump       unit_drain
-        switch_wide   steer    unit_drain sum
-        switch_narrow gate_off vss        unit_gate
-        switch_mid    gate_on  unit_gate  line_mid
-        switch_mid    gate_on  line_mid   vgate
-        switch_narrow gate_off vgate      vgate
-        switch_narrow gate_off line_mid   vdd
+        switch_wide   0.6  steer_b  dump       unit_drain
+        switch_wide   1.8  steer    unit_drain sum
+        switch_thick  3.35 gate_off vss        unit_gate
+        switch_narrow 4.9  gate_on  unit_gate  line_mid
+        switch_mid    6.1  gate_on  line_mid   vgate
+        switch_narrow 7.3  gate_off vgate      vgate
+        switch_narrow 8.5  gate_off line_mid   vdd
     }
     set left_most [dict create]
     set index 0
-    foreach {cell gate left right} $devices {
-        set centre_x [expr {$x + 0.6 + 1.2 * $index}]
+    foreach {cell dx gate left right} $devices {
+        set centre_x [expr {$x + $dx}]
         getcell $cell child 0 0 parent $centre_x $y
         set device_pins $pins($cell)
         foreach side {d s} {
@@ -353,8 +358,8 @@ proc switch_group {x y unit_gate unit_drain controls} {
     # controls out to the right edge
     dict for {control gate_x} $left_most {
         set track_y [expr {$y + [dict get $control_y $control]}]
-        hwire m2 $gate_x [expr {$x + 9.05}] $track_y
-        pin [dict get $controls $control] m2 [expr {$x + 8.9}] [expr {$track_y - 0.1}] [expr {$x + 9.2}] [expr {$track_y + 0.1}]
+        hwire m2 $gate_x [expr {$x + 9.75}] $track_y
+        pin [dict get $controls $control] m2 [expr {$x + 9.6}] [expr {$track_y - 0.1}] [expr {$x + 9.9}] [expr {$track_y + 0.1}]
     }
 
     # bridges between neighbours on one net
