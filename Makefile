@@ -2,9 +2,9 @@ CONFIG := signoff/scout_bias.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all layout picture calibrate crossings unit signoff test clean
+.PHONY: all layout extract picture calibrate crossings unit signoff test clean
 
-all: logic layout
+all: logic layout extract
 
 include rtl/logic.mk
 
@@ -20,6 +20,13 @@ build/layout/dac_array.mag: layout/dac_array.tcl
 	grep -A3 "^magic drc" build/layout/magic.log
 	grep -q "^wrote dac_array" build/layout/magic.log
 
+# the whole-circuit benches' view of the drawn array
+extract: build/extracted/dac_array_reduced.spice
+
+build/extracted/dac_array_reduced.spice: build/layout/dac_array.mag layout/reduce_extracted.py cells/dac_array.spice
+	signoff extract signoff/scout_bias_array.toml dac_array
+	$(PYTHON) layout/reduce_extracted.py build/extracted/dac_array.spice $@
+
 picture: build/layout/dac_array.mag
 	klayout -zz -r layout/picture.py -rd gds=build/layout/dac_array.gds -rd png=doc/dac_array.png
 
@@ -28,8 +35,9 @@ calibrate: all
 
 # the crossings of the ranges, outside CI; the results are kept in doc/design_notes.rst
 crossings: all
-	signoff sim benches/crossings.toml calibrate wakeup startup stability bias_dc ramp_errors ramp_leakage \
-	    comparator_delay array_stability array_settle arbiter --corner fast_low,slow_passive_fast,fast_passive_slow --samples 0
+	signoff sim benches/crossings.toml calibrate recal vref_stuck iref_open supply wakeup startup stability \
+	    bias_dc bias_restart ramp_errors ramp_leakage comparator_delay array_stability array_settle \
+	    array_handover arbiter --corner fast_low,slow_passive_fast,fast_passive_slow --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -12,10 +12,23 @@ auto-zeroed comparators and an arbiter tell which ramp crossed first, and a
 successive-approximation search sets the code. At the final code the two
 slopes are equal, so the comparators see equal overdrive and their delay
 cancels. A half-LSB rounding cell then centres the error, the current is
-handed from `ramp_dac` to `iout`, and the comparators, ramps and reference
-branch power down. The output cascode's gate is driven by a one-transistor
-booster that holds the array's summing node still, so the output hardly moves
-between 0.4 and 0.8 V.
+handed from `ramp_dac` to `iout`, the unselected cells' gates are switched
+off the gate line, and the comparators, ramps and reference branch power
+down. `done` rises 14 cycles after the hand-over begins, once the output has
+settled. The output cascode's gate is driven by a one-transistor booster that
+holds the array's summing node still, so the output hardly moves between 0.4
+and 0.8 V.
+
+The logic is two blocks. A small hold block stays powered and keeps the code,
+`done`, `fail` and the lines the analog blocks need in hold; the sequencer
+runs the search and is powered down in hold and sleep behind a thick-oxide
+header. In hold the free clock reaches one gate's input. Every control line
+that an analog block uses comes from one flop.
+
+A step whose ramps do not cross within 16 cycles, a reference comparator that
+fires within 5 cycles of a ramp's release (a stuck `vref`; a legal reference
+ramp takes at least 0.33 us), or a search that ends at code 0 or 255 sets
+`fail` with `done`.
 
 When `en` falls the output turns off and the code is kept. While that code is
 valid, the bias generator and the array's gate line stay biased in sleep, so
@@ -50,7 +63,7 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 | iout | analog out | sinks 2 uA after calibration into 0.4 to 0.8 V |
 | iref | analog in | the bench sinks 20 uA from it; parked at vss while the reference branch is off |
 | vref | analog in | ramp threshold, vdd - 0.4 V |
-| clk | in | 20 MHz, free-running |
+| clk | in | 20 MHz, free-running; calibration needs it uninterrupted, and a stopped clock is not detected |
 | rst_n | in | asynchronous reset, clears the kept code |
 | en | in | rising edge calibrates, or wakes with a valid kept code; falling edge sleeps |
 | recal | in | a pulse starts a new calibration while enabled |
