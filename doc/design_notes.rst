@@ -470,11 +470,14 @@ metal1), between gate tracks and between gate lines, a vss plate covers each
 row, and the switches' gate stubs cross the array on metal4 with a vss stub
 between each two. The boost diode (two rows of 12) lies under the array, the
 output cascodes, boost switch and pull-down under the switch column, and a
-substrate tap runs under every source rail and around the cell.
+substrate tap runs under every source rail and around the cell. Each switch
+group's hold-off device is thick oxide from the kit's generator, and Magic
+grows the ThickGateOx marker around it when it writes the GDS.
 
-Figures are from ``signoff run signoff/scout_bias_array.toml``, which passed
-whole on 2026-12-21 (DRC, LVS, extraction, the DNL row and the planted fault),
-and from ``signoff sim`` for the slow and fast samples.
+Figures are from ``signoff run signoff/scout_bias_array.toml -j 2`` on
+2026-12-21 with the switch groups redrawn, which passed whole (DRC, LVS,
+extraction, the DNL row and the planted fault), and from ``signoff sim`` for
+the slow and fast samples and the runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -482,29 +485,30 @@ and from ``signoff sim`` for the slow and fast samples.
    * - Item
      - Result
    * - Area
-     - 29,215 um2, about 130 x 225 um
+     - 29,373 um2, about 130 x 225 um
    * - Devices drawn
-     - 682: 305 units, 103 dummies, 245 in the switch groups, 24 boost
-       diodes, the boost switch, pull-down and three cascodes
+     - 682: 305 units, 103 dummies, 245 in the switch groups (35 of them
+       thick oxide), 24 boost diodes, the boost switch, pull-down and three
+       cascodes
    * - DRC, kit's KLayout deck
      - no error
    * - LVS, Magic and netgen
-     - match
+     - match, 288 devices and 151 ports
    * - Wiring capacitance, every net
-     - 7.1 pF, of which the gate line 0.81 pF, the summing node 34 fF,
-       dump 23 fF, iout 0.3 fF, a steered drain 40 to 46 fF
+     - 7.1 pF, of which the gate line 0.81 pF, the summing node 28 fF,
+       dump 23 fF, iout 0.3 fF, a segment's drain 36 to 51 fF
    * - Coupling from the steered drains to the gate network
      - 70 fF in all, at most 3.0 fF a drain
    * - Coupling between gates of different cells and the gate line
      - 58 fF in all
    * - ``dnl_drawn``, 5 mismatch samples a corner
-     - typ 0.28 to 0.48, slow 0.33 to 0.52, fast 0.23 to 0.43 LSB, against
+     - typ 0.28 to 0.52, slow 0.32 to 0.58, fast 0.23 to 0.45 LSB, against
        0.9 LSB
    * - ``array_dnl`` without mismatch, typ
-     - 0.12 LSB
+     - 0.12 LSB (0.02 LSB on the schematic)
    * - CPU time
-     - 182 to 196 s an ``array_dnl`` run extracted (54 s on the schematic),
-       19 CPU-minutes and 12.5 minutes on two cores for the whole run
+     - 198 to 217 s an ``array_dnl`` run extracted (67 s on the schematic),
+       19.6 CPU-minutes and 11.7 minutes on two cores for the whole run
    * - Planted fault (a binary unit on the wrong drain)
      - caught by LVS
 
@@ -548,20 +552,38 @@ Minimum area, latch-up and spacing errors
    tap runs under every source rail. Rail ends and the boost diodes stood too
    close to the ring and were moved.
 
+Thick-oxide hold-off device in the switch groups
+   ``dac_switch`` changed Mg1 to 0.23 um, Mg2 to 0.15 um and the hold-off
+   device Mgd to a thick-oxide device of 0.3 by 0.45 um. Mgd is drawn by the
+   kit's ``sg13_hv_nmos`` generator with its defaults, and Magic grows the
+   ThickGateOx marker 0.27 um around its diffusion. At the old device pitch
+   of 1.2 um the marker's edge would have crossed the thin neighbours'
+   diffusion (TGO.b wants 0.27 um), so Mgd's neighbours stand 1.55 um off,
+   and the column and the ring are 0.7 um wider. The vss rail over the
+   column moved away from the sum rail, which took the summing node from
+   34 to 28 fF.
+
 Giant junction on the gate line, open
    Magic's extraction gives a device whose source and drain are one net the
    whole metal1 area of that net as its source junction. One dummy on vss
-   gets 1,000 um2, which is harmless, and one charge-compensation device of a
-   switch group (``XMgc``, both ends on the gate line) gets 208 um2 and
+   gets 1,860 um2, which is harmless, and one charge-compensation device of a
+   switch group (``XMgc``, both ends on the gate line) gets 203 um2 and
    1.9 mm, about 0.4 pF of junction on the gate line in the extracted
-   netlist, which the drawn device does not have. It is left as extracted.
+   netlist, which the drawn device does not have. Magic finds a single
+   terminal when both sides are on one net, and ext2spice gives the missing
+   one the net's metal1 area, whatever the local wiring: a test cell with
+   the two sides joined by a short metal1 piece before the line, as the
+   switch group has them under its gate-line plate, and one whose join
+   reaches the line on metal2 alone both got it. No drawing of the dummy
+   avoids it while both its ends are on the gate line, and it is left as
+   extracted.
 
 With ``dac_array`` drawn, ``signoff/scout_bias.toml`` gives it its layout, so
 every whole-circuit row simulates the extraction (the run log names only
 ``bias_gen`` and ``dac_control`` as schematics), and the top level lost the
 estimates of the gate line, the summing node and ``iout``. At typ without
-mismatch the whole-circuit ``dnl`` bench gave 0.54 LSB, at code 1, from the
-low-code settling above, against 0.05 LSB on the schematic, and ``calibrate``
-gave ``done`` 8.53 us after ``en`` with 1.982 uA (-0.9%) at ``done``. Its
-later windows fall after the end of that deck's run, so its other figures
-were not measured.
+mismatch, with the switch groups as first drawn, the whole-circuit ``dnl``
+bench gave 0.54 LSB, at code 1, from the low-code settling above, against
+0.05 LSB on the schematic, and ``calibrate`` gave ``done`` 8.53 us after
+``en`` with 1.982 uA (-0.9%) at ``done``. Its later windows fall after the
+end of that deck's run, so its other figures were not measured.
