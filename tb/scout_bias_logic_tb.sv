@@ -29,7 +29,8 @@ module scout_bias_logic_tb;
   endtask
 
   // analog stand-in: the array against a target code, answered after a delay
-  // By default both the reference comparator and the grant answer answer_cycles after the release.
+  // By default both the reference comparator and the grant answer answer_cycles after the release,
+  // and neither answers without answer.
   // With ref_ns or dac_ns at zero or above, the reference comparator fires ref_ns after the release
   // and a dac-first grant comes dac_ns after it.
   bit   watching = 1'b0;
@@ -55,8 +56,10 @@ module scout_bias_logic_tb;
 
   always @(negedge rst_ramp) if (cal) fork : race
     begin
-      #(ref_delay());
-      if (!rst_ramp && cal) req_ref = 1'b1;
+      if (answer) begin
+        #(ref_delay());
+        if (!rst_ramp && cal) req_ref = 1'b1;
+      end
     end
     begin
       if (!answer) ;
