@@ -5,11 +5,10 @@ logic_power: the logic's gate-level netlists alone, header included, clock runni
 .include logic_stimulus.inc
 .options method=gear reltol=1e-4
 
-* supply up from the start: rst_n holds every flop until the stimulus lets it go, so the operating
-* point is defined; from a supply ramp the solver stalled 20 ns in
-Vdd vdd_src 0 {vdd}
+* supply ramped in 50 ns with every input low, as in the whole-circuit decks
+Vdd vdd_src 0 pwl(0 0 50n {vdd})
 Vsupply vdd_src vdd 0
-Vload vload 0 {vdd}
+Vload vload 0 pwl(0 0 50n {vdd})
 
 * clock and inputs through 200 Ohm, 1 ns edges
 Vclk clk_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
@@ -20,6 +19,14 @@ Rrecal recal_src recal 200
 Rgnt_ref gnt_ref_src gnt_ref 200
 Rgnt_dac gnt_dac_src gnt_dac 200
 Rreq_ref req_ref_src req_ref 200
+* pins and their wires; an input with one small gate behind 200 Ohm stalled the solver at every event
+Cclk clk 0 10f
+Crst_n rst_n 0 10f
+Cen en 0 10f
+Crecal recal 0 10f
+Cgnt_ref gnt_ref 0 10f
+Cgnt_dac gnt_dac 0 10f
+Creq_ref req_ref 0 10f
 
 Xlogic vdd 0 clk rst_n en recal gnt_ref gnt_dac req_ref pwr boost cal ref_on rst_ramp az samp
 + rampsel outsel rnd done fail seg_0 seg_1 seg_2 seg_3 seg_4 seg_5 seg_6 seg_7 seg_8 seg_9 seg_10
@@ -138,7 +145,7 @@ Xload_code_7 code_7 vload line_load
 .control
 save i(vsupply) v(en) v(done) v(fail) v(xlogic.vdd_seq) v(code_0) v(code_1) v(code_2) v(code_3)
 + v(code_4) v(code_5) v(code_6) v(code_7)
-tran 10n $&stop
+tran 10n $&stop uic
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let hold_from = t_done + 0.5u

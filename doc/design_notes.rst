@@ -85,6 +85,63 @@ Plate switch lagged at the slow corner
 Logic
 -----
 
+The logic is two blocks. The sequencer (search, counters, state, synchronisers
+and the phase flops) runs on ``vdd_seq`` behind the header ``seq_header``,
+which is off in hold and in sleep. The hold block stays on and keeps what
+the analog blocks and the pins need in hold. Every line that leaves the
+sequencer crosses into the hold block through a clamp. The lines that leave
+the logic are clamped low by a nor3 of the sequencer's inverted flop and the
+isolation on two inputs, and the internal signals are clamped high by a nand2
+with the release low, so a floating input never finds a path between the
+supplies, and the off network is a series pair.
+
+.. list-table:: Storage of the hold block
+   :header-rows: 1
+
+   * - Element
+     - Kind
+     - Holds
+   * - ``pwr``, ``outsel``, ``rnd``, ``done``, ``fail``
+     - flops, loaded on every edge while the sequencer runs
+     - the lines and pins that must stay in hold and sleep
+   * - ``kept[7:0]``
+     - latches, open for the cycle after Finish
+     - the code, read back on ``code`` and decoded onto the array
+   * - ``seq_power``
+     - flop on the falling edge
+     - the header, ``seq_sleep`` high for off
+   * - ``seq_rst_n``
+     - flop
+     - the sequencer's reset and the clamps' release
+   * - ``wake``
+     - a21o latched on itself, set first
+     - an ``en`` change while the sequencer is off, or ``recal`` while ``en``
+
+In hold and sleep the free clock reaches only the and2 at the clock input,
+on its input nearest vss. An ``en`` change or ``recal`` sets ``wake``, which
+opens that gate; the header turns on at the next falling edge, the reset and
+the clamps let go at the following rising edge, and the sequencer loads the
+held lines for two cycles while its synchronisers fill. A valid code needs
+no storage of its own: it is ``not fail`` with ``done``, and ``pwr`` without
+it. When the sequencer rests in hold or sleep with nothing pending it asks to
+power down; the reset and the clamps come first, the header half a cycle
+later, and the clock stops on that falling edge. An ``en`` or ``recal`` edge
+therefore acts one to two cycles later than with a logic that is always on.
+
+The sequence counts cycles, so it supports a clock between about 17.5 and
+20 MHz.
+The power-up of 40 cycles must last 2 us, which sets the upper end. The
+timeout counts a grant that arrives within 16 cycles of the release, which
+covers the slowest legal reference ramp (0.44 us, with 40 ns of comparator
+delay) up to 33 MHz. The early check flags a reference comparator that fires
+within 4 cycles of the release; that never flags a crossing at 0.33 us above
+12 MHz and always flags one before 0.1 us (0.14 us with the comparator)
+below 28 MHz. Enable to done takes about 101 cycles plus the eight ramps,
+each rounded up to the next edge, and with the slowest legal ramps it stays
+within 10 us down to about 17.5 MHz. A stopped or interrupted clock is not detected: the
+ramps keep running without it, and telling that apart from a slow ramp would
+need a timer that does not count the clock.
+
 ngspice froze at the first change of a 52-bit output
    The Icarus interface of ``d_cosim`` keeps each Verilog port in one 32-bit
    word. The co-simulation wrapper has one input vector and three output
@@ -103,6 +160,51 @@ Timeout one edge early
 Stale grant from auto-zero
    A comparator output left from the auto-zero phase could decide a step. The
    grant synchronisers are held clear outside the ramp phase.
+
+Hold current of one logic block
+   The 325 kit cells of the first logic leaked 2.12 uA at ff, 1.32 V, 85 C,
+   where one ``sg13g2_dfrbpq_1`` leaks 18 to 30 nA and a single gate 1 to
+   14 nA, and a lean rewrite would still have needed about 1.4 uA. The logic
+   is split into the sequencer behind a header and the hold block described
+   above.
+
+One netlist for both blocks
+   ``read_slang`` elaborates a flat design, so yosys wrote the two blocks as
+   one. The synthesis script reads with ``--keep-hierarchy`` and
+   ``kit_spice.py`` writes each block as its own subcircuit, the sequencer's
+   cells on ``vdd_seq``.
+
+Kept code in a loop through the decoder select
+   With the latches fed from the decoder's input select, yosys found a loop
+   through a transparent latch. They take the clamped trial code instead,
+   which is zero while ``rst_n`` is low, so the reset only opens them.
+
+Decoder outputs leaked 9 nA each
+   Synthesis built the thermometer decoder from nand2 gates, which leak
+   9.3 nA at ff, 85 C with their output low through two off pmos in
+   parallel. Each of the 62 steering and gate-line outputs is now an o21ai
+   cell fed by a predecode (3.7 nA on average), and the kept-code latches are
+   reset through their enable rather than a gate on their input. The hold
+   block alone, driven into hold with code 100, went from 0.98 to 0.93 uA
+   before the latch change.
+
+Power deck ten times slower with KLU
+   The logic alone, 4,150 transistors, took 50 ms an iteration with the
+   default sparse solver and several times longer with ``klu``. The deck
+   keeps the default.
+
+Power deck stopped with 'timestep too small'
+   At ``reltol`` of 1e-3 and 3e-4 the deck stopped within 5 ns of the header
+   turning on, with or without a supply ramp, with ``trap``, ``itl4=100``,
+   ``rshunt`` or a slowed switch gate; the sequencer alone powered up cleanly.
+   At 1e-4 it ran through at typ, but at the slow corner it stopped on the
+   supply ramp, or failed its operating point, while a MOS decoupling
+   capacitor sat on ``vdd_seq``, and without it at the first events after the
+   release, always reporting node ``clk``. Each input pin had one small gate
+   behind 200 Ohm; with 10 fF of pin and wire on every input, and no
+   decoupling, the slow corner runs through its power-up. A first switch of 20 um
+   saturated at 300 uA against the crowbar current of a sequencer rising
+   from vss and held its supply at 0.61 V, so the switch is 40 um.
 
 Array and whole circuit
 -----------------------
