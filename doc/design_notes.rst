@@ -185,26 +185,54 @@ Decoder outputs leaked 9 nA each
    parallel. Each of the 62 steering and gate-line outputs is now an o21ai
    cell fed by a predecode (3.7 nA on average), and the kept-code latches are
    reset through their enable rather than a gate on their input. The hold
-   block alone, driven into hold with code 100, went from 0.98 to 0.93 uA
-   before the latch change.
+   block alone, driven into hold with code 100, went from 0.98 to 0.90 uA at
+   the fast corner.
 
 Power deck ten times slower with KLU
    The logic alone, 4,150 transistors, took 50 ms an iteration with the
    default sparse solver and several times longer with ``klu``. The deck
    keeps the default.
 
-Power deck stopped with 'timestep too small'
-   At ``reltol`` of 1e-3 and 3e-4 the deck stopped within 5 ns of the header
-   turning on, with or without a supply ramp, with ``trap``, ``itl4=100``,
-   ``rshunt`` or a slowed switch gate; the sequencer alone powered up cleanly.
-   At 1e-4 it ran through at typ, but at the slow corner it stopped on the
-   supply ramp, or failed its operating point, while a MOS decoupling
-   capacitor sat on ``vdd_seq``, and without it at the first events after the
-   release, always reporting node ``clk``. Each input pin had one small gate
-   behind 200 Ohm; with 10 fF of pin and wire on every input, and no
-   decoupling, the slow corner runs through its power-up. A first switch of 20 um
-   saturated at 300 uA against the crowbar current of a sequencer rising
-   from vss and held its supply at 0.61 V, so the switch is 40 um.
+Power deck stopped with 'timestep too small' (open)
+   The deck of the logic alone stops at a clock edge after the header turns
+   on, always reporting node ``clk``. At ``reltol`` of 1e-3 or 3e-4 it stops
+   at the header's turn-on or at the release that follows, with or without a
+   supply ramp, with ``trap``, ``itl4=100``, ``rshunt``, relaxed tolerances
+   or a slowed switch gate. At 1e-4 from a full supply it ran on at typ and
+   fast as far as it was let run; from a supply ramp it stopped at 1.18 us at
+   typ and at the release at fast, and at the slow corner it failed its
+   operating point while a MOS decoupling capacitor sat on ``vdd_seq``. The
+   sequencer alone powers up cleanly from 0.1 V, and the logic with the
+   sequencer tied to vdd runs on, so the cause lies in the two domains
+   together. 10 fF of pin and wire on every input, and no decoupling, carried
+   the slow corner through its wake-up. A first switch of 20 um saturated at
+   300 uA against the crowbar current of a sequencer rising from vss and held
+   its supply at 0.61 V, so the switch is 40 um.
+
+Power deck far beyond its time
+   At 1e-4 the 4,100 transistors take about 17 CPU-minutes a simulated
+   microsecond (50 ms an iteration, most of it in the device models), so a
+   calibration and the hold after it would take close to three hours a
+   corner. The hold figures below come from the hold block alone, driven
+   into hold with code 100 through its sequencer-side inputs with the clock
+   running (2 us, about 3 CPU-minutes at 1e-4), and the header's off current
+   from the switch alone.
+
+.. list-table:: Logic supply current in hold (schematic, clock running)
+   :header-rows: 1
+
+   * - Part
+     - typ
+     - slow
+     - fast
+   * - Hold block, code 100
+     - 22.0 nA
+     - 2.9 nA
+     - 0.900 uA
+   * - Header off, at most (vdd across it)
+     - 3 pA
+     - under 1 pA
+     - 0.8 nA
 
 Array and whole circuit
 -----------------------
