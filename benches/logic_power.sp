@@ -5,10 +5,11 @@ logic_power: the logic's gate-level netlists alone, header included, clock runni
 .include logic_stimulus.inc
 .options method=gear reltol=1e-4
 
-* supply ramped in 50 ns with every input low, as in the whole-circuit decks
-Vdd vdd_src 0 pwl(0 0 50n {vdd})
+* supply up from the start: rst_n holds every flop until the stimulus lets it go, so the operating
+* point is defined; from a supply ramp the solver stopped at the fast corner
+Vdd vdd_src 0 {vdd}
 Vsupply vdd_src vdd 0
-Vload vload 0 pwl(0 0 50n {vdd})
+Vload vload 0 {vdd}
 
 * clock and inputs through 200 Ohm, 1 ns edges
 Vclk clk_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
@@ -145,7 +146,7 @@ Xload_code_7 code_7 vload line_load
 .control
 save i(vsupply) v(en) v(done) v(fail) v(xlogic.vdd_seq) v(code_0) v(code_1) v(code_2) v(code_3)
 + v(code_4) v(code_5) v(code_6) v(code_7)
-tran 10n $&stop uic
+tran 10n $&stop
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let hold_from = t_done + 0.5u
