@@ -6,7 +6,7 @@ logic_power: the logic's gate-level netlists alone, header included, clock runni
 .options method=gear reltol=1e-4
 
 * supply up from the start: rst_n holds every flop until the stimulus lets it go, so the operating
-* point is defined; from a supply ramp the solver stalled 20 ns in
+* point is defined; from a supply ramp the solver stopped at the fast corner
 Vdd vdd_src 0 {vdd}
 Vsupply vdd_src vdd 0
 Vload vload 0 {vdd}
@@ -20,6 +20,14 @@ Rrecal recal_src recal 200
 Rgnt_ref gnt_ref_src gnt_ref 200
 Rgnt_dac gnt_dac_src gnt_dac 200
 Rreq_ref req_ref_src req_ref 200
+* pins and their wires; an input with one small gate behind 200 Ohm stalled the solver at every event
+Cclk clk 0 10f
+Crst_n rst_n 0 10f
+Cen en 0 10f
+Crecal recal 0 10f
+Cgnt_ref gnt_ref 0 10f
+Cgnt_dac gnt_dac 0 10f
+Creq_ref req_ref 0 10f
 
 Xlogic vdd 0 clk rst_n en recal gnt_ref gnt_dac req_ref pwr boost cal ref_on rst_ramp az samp
 + rampsel outsel rnd done fail seg_0 seg_1 seg_2 seg_3 seg_4 seg_5 seg_6 seg_7 seg_8 seg_9 seg_10
