@@ -308,10 +308,15 @@ Power deck far beyond its time
    At 1e-4 the 4,100 transistors take about 17 CPU-minutes a simulated
    microsecond (50 ms an iteration, most of it in the device models), so a
    calibration and the hold after it would take close to three hours a
-   corner. The hold figures below come from the hold block alone, driven
-   into hold with code 100 through its sequencer-side inputs with the clock
-   running (2 us, about 3 CPU-minutes at 1e-4), and the header's off current
-   from the switch alone.
+   corner. The power bench therefore takes the logic's hold current from
+   the hold block alone, driven into hold through its sequencer-side inputs
+   with the code that the co-simulated circuit calibrated to and the clock
+   running (``benches/logic_hold.sp``, 2 us, about 3 CPU-minutes), and the
+   header's off current from the switch alone with the sequencer's supply at
+   vss. The logic's current while calibrating is not simulated, so
+   ``cal_power`` stays pending with the analog blocks' figure. The deck of
+   both blocks through a calibration was removed. The table below is from
+   the development runs with code 100.
 
 .. list-table:: Logic supply current in hold (schematic, clock running)
    :header-rows: 1
