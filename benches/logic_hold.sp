@@ -44,7 +44,7 @@ Vrnd_next rnd_next 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
 Vdone_next done_next 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
 Vfail_next fail_next 0 pwl(0 0)
 
-Xhold vdd vss clk keep rst_n en recal pwr boost cal ref_on rst_ramp az samp rampsel outsel rnd done
+Xhold vdd 0 clk keep rst_n en recal pwr boost cal ref_on rst_ramp az samp rampsel outsel rnd done
 + fail seg_0 seg_1 seg_2 seg_3 seg_4 seg_5 seg_6 seg_7 seg_8 seg_9 seg_10 seg_11 seg_12 seg_13
 + seg_14 seg_15 seg_16 seg_17 seg_18 seg_19 seg_20 seg_21 seg_22 seg_23 seg_24 seg_25 seg_26 seg_27
 + seg_28 seg_29 seg_30 bin_0 bin_1 bin_2 gseg_0 gseg_1 gseg_2 gseg_3 gseg_4 gseg_5 gseg_6 gseg_7
