@@ -36,7 +36,7 @@ calibrate: all
 # the crossings of the ranges, outside CI; the results are kept in doc/design_notes.rst
 crossings: all
 	signoff sim benches/crossings.toml calibrate recal vref_stuck iref_open supply wakeup startup stability \
-	    bias_dc bias_restart ramp_errors ramp_leakage comparator_delay array_stability array_settle \
+	    bias_dc ramp_errors ramp_leakage comparator_delay array_stability array_settle \
 	    array_handover arbiter --corner fast_low,slow_passive_fast,fast_passive_slow --samples 0
 
 unit:

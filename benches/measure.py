@@ -248,35 +248,6 @@ def startup(values, wave):
             "off_vcas_mv": number(values, "vcas_off") * 1e3}
 
 
-RELEASE = 20.5e-6
-RESTART_END = 26e-6
-
-
-def bias_restart(values, wave):
-    """A 1 us boost of the running core ending at 11 us, read 1 us later against the values before it, and a
-    restart from the core held without current until 20.5 us: the last time the array current is outside 5%
-    of its value before the stop."""
-    times, current = table(wave, ["time", "i(vmeter)"])
-    if times[0] > RELEASE or times[-1] < RESTART_END - 1e-9:
-        raise MeasureError(f"waveform covers {times[0]} to {times[-1]} s, not the restart")
-    before, running = number(values, "ibias_before"), number(values, "ibias_running")
-    unit_before = number(values, "unit_before")
-    if before <= 0 or running <= 0 or unit_before == 0:
-        raise MeasureError("no array current before the boost or before the stop")
-    if number(values, "ibias_stopped") > 0.1 * running:
-        raise MeasureError("the forced stop left the core running")
-    errors = [abs(value / running - 1) for value in current]
-    window = [(time, error) for time, error in zip(times, errors) if time >= RELEASE]
-    last = last_outside([time for time, _ in window], [error for _, error in window], 0.05, math.inf)
-    return {"line_error_pct": (number(values, "unit_after") / unit_before - 1) * 100,
-            "ibias_error_pct": (number(values, "ibias_after") / before - 1) * 100,
-            "boost_ratio": number(values, "ibias_boost") / before,
-            "vcas_error_mv": (number(values, "vcas_after") - number(values, "vcas_before")) * 1e3,
-            "gate_rise_mv": (number(values, "loop_peak") - number(values, "loop_before")) * 1e3,
-            "restart_us": max(last - RELEASE, 0) * 1e6,
-            "ibias_ua": before * 1e6}
-
-
 def middlebrook(voltage_gain, current_gain):
     """Loop gain from the voltage and current injection ratios (Middlebrook's double injection)."""
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
@@ -499,7 +470,7 @@ def logic_cosim(values):
 
 
 DATA = {"dnl": "dnl_wave.txt", "startup": "startup_wave.txt", "stability": "stability_loop.txt",
-        "array_settle": "array_settle_wave.txt", "bias_restart": "restart_wave.txt"}
+        "array_settle": "array_settle_wave.txt"}
 
 
 def figures(kind, text, read=None):

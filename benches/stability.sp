@@ -27,7 +27,6 @@ xdiode_b icmp_b icmp_b 0 0 sg13_lv_nmos w=2u l=2u
 
 * the zero-current state is a valid operating point too
 .nodeset v(mirror_gate)={vdd-0.4} v(amplifier_out)={vdd-0.4} v(xdut.core_x)=0.5 v(xdut.core_y)=0.5 v(xdut.core_x_low)=0.25 v(xdut.start)=0
-+ v(xdut.rise)={vdd} v(xdut.dead)=0
 
 .control
 option num_threads=1

@@ -40,6 +40,19 @@ Slow recovery from the boost overshoot
    mirror gate back quickly. The tail current is four times larger during
    boost.
 
+Restart latch and joined boost gates, withdrawn
+   A second bias generator was built against the ``recal`` collapse (the
+   entries below, down to the gate line 2% off after a boost, record it). It
+   restarted a stopped core and ended ``recal`` at +0.68% (slow) and +1.38%
+   (fast), but its boost left the gate line up to +6.4% high 1 us after the
+   boost under mismatch (restart bench, typ, sample 8 of 10, against +2.2% at
+   nominal), and in the CI run of c9c6e4a the first search step then went the
+   wrong way: the calibration ended at code 127, -11.9%, in typ sample 8 and
+   at -3.7% in slow sample 8. The previous bias generator was restored, with
+   the comparator tap's isolation kept, and the ``recal`` collapse (L2) stands
+   open in the pending list. The figures in the entries below are those of
+   the withdrawn design.
+
 Boost on a running core stopped it
    The boost mirror's gate waited at vdd and was joined to the mirror gate by
    ``boost``. On a running core the charge it brought lifted the mirror gate
@@ -502,6 +515,20 @@ Output at done, after the fixes
    within 0.10% (slow), 0.02% (typ) and 0.13% (fast) of its value 2.5 us
    later. ``done`` comes 14 cycles after the hand-over begins, which puts
    enable to done at 8.83 us at typ and 9.13 us at slow.
+
+Whole-circuit benches three times slower on the drawn array
+   Magic's extraction of the array holds 682 devices, every unit and the
+   103 dummies of the ring among them, and a calibration took about
+   9 minutes at typ against 2.2 on the schematic, which would have put the
+   sign-off near 80 minutes on 8 cores. The whole-circuit configuration
+   simulates the project's own view of that extraction
+   (``layout/reduce_extracted.py``, ``make extract``): parallel devices of
+   equal size merged with ``m`` (a segment's eight units share every net),
+   devices with every terminal on one net dropped, and every capacitor kept.
+   It holds 288 devices, and a calibration at typ gave the same figures to
+   the last digit as Magic's full netlist (-0.41275% at done, +0.33619%
+   settling) in 5.3 minutes under load. A segment's units then share one
+   mismatch draw, as they do in the schematic.
 
 Reference and supply
 --------------------

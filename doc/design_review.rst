@@ -114,18 +114,21 @@ the column says it is pending; pending items stand in ``signoff/pending``.
        tap is isolated from the mirror gate; ``done`` waits 14 cycles.
        Every whole-circuit bench reads the output from ``done``.
      - Rows ``function_typ``, ``function_corners``, ``accuracy``, ``supply``
-       read at ``done``; row ``done_settled`` (output at ``done`` against
-       3 us later); block bench ``array_handover``.
+       read at ``done``; rows ``done_settled`` (output at ``done`` against
+       3 us later) and ``handover_settle`` (``array_handover``), both
+       pending: 0.1 to 0.7% remain with the drawn array.
    * - L2
      - A ``recal`` 2.5 us after ``done``: the boost drove the running
        core's mirror gate near vdd, the core fell into its zero-current state
        and the edge-kicked start-up never acted again (code 255 with ``fail``
        at typ).
      - high
-     - A start-up that senses the zero-current state whenever ``pwr`` is
-       high, and a boost that starts from a running core.
+     - Open. A start-up latch that re-armed the kick and a boost joined to
+       the mirror gate only in boost fixed ``recal``, but left the gate line
+       up to 6.4% high after the boost under mismatch and broke the first
+       search step; it was withdrawn (design notes, Bias generator).
      - Rows ``recal`` and ``recal_fail`` at every corner (whole circuit,
-       read at the second ``done``); the bias generator's restart bench.
+       read at the second ``done``), pending.
    * - L3
      - The logic's 325 kit cells leaked 2.12 uA at the fast corner, so the
        hold current came to about 4.1 uA.
@@ -141,8 +144,10 @@ the column says it is pending; pending items stand in ``signoff/pending``.
      - Every control line that an analog block uses comes from one flop
        (``ref_on``, ``rampsel``); the power figures come from one command
        bench (P5).
-     - Rows ``cal_power`` and ``hold_current`` in CI; CPU times in the
-       README.
+     - Row ``hold_current`` in CI; CPU times in the README. Row
+       ``cal_power`` stays pending: both logic blocks as kit cells run about
+       17 CPU-minutes a simulated microsecond, so the logic is simulated as
+       kit cells in hold only.
    * - L5
      - ``vref`` at vdd: the search ended at code 47, -61%, with ``fail``
        low.
@@ -198,8 +203,12 @@ the column says it is pending; pending items stand in ``signoff/pending``.
        a run.
      - medium
      - One command bench: the circuit co-simulated for the analog current,
-       then the logic's gate-level netlists alone through the same grants.
-     - Rows ``cal_power`` and ``hold_current``; CPU times in the README.
+       then the hold block's kit cells driven into hold with the code that
+       run calibrated to, and the header off. The logic through a whole
+       calibration as kit cells takes about three hours a corner and is not
+       run.
+     - Row ``hold_current``; ``cal_power`` pending; CPU times in the
+       README.
 
 Not shown as faults and left to the design: headroom of the bias generator's
 amplifier at 1.08 V, and of the comparator input at 0.68 V (removed by

@@ -120,15 +120,17 @@ converged only through ngspice's transient fallback.
 
 ## Building and testing
 
-The project needs ngspice 45, Icarus Verilog, yosys, Python 3 with pytest,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+The project needs ngspice 45, Icarus Verilog, yosys, Magic, Netgen,
+KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make calibrate` | builds the logic and runs one calibration of the whole circuit at the typical corner, printing the error, the time to done, the code and fail |
 | `make layout` | draws the DAC array in Magic (`layout/dac_array.tcl`, the kit's device generators) into `build/layout` |
+| `make extract` | extracts the drawn array (`signoff extract`) and writes the reduced view that the whole-circuit benches simulate (`layout/reduce_extracted.py`) |
+| `make crossings` | the block and whole-circuit benches at the crossings of the ranges and at both ends of the clock range, outside CI; results in the design notes |
 | `make picture` | redraws `doc/dac_array.png` from that layout with KLayout |
 | `make test` | the unit tests of the measures, the logic's Icarus smoke bench, and `signoff run` whole on `signoff/scout_bias.toml` and `signoff/scout_bias_array.toml`, after printing `signoff/pending`; `.ci/run` calls it |
 
