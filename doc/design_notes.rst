@@ -553,6 +553,19 @@ Supply row at 1.41% at slow
 Crossing runs
 -------------
 
+A second crossing run was started on 2026-12-21 after the hand-over, logic
+and layout changes (``make crossings`` with the new rows ``recal``,
+``vref_stuck``, ``array_handover`` and the clock range), on
+commit c9c6e4a, whose bias generator was then withdrawn, and it was stopped
+to leave the machine to the sign-off. What it finished, with the drawn array
+extracted: ``vref_stuck`` set ``fail`` at all three crossings; the
+calibration ended at +1.22% (fast_low), +1.41% (fast_passive_slow) and
+-0.47% (slow_passive_fast), with done at 8.43 to 9.23 us and the output at
+done 0.27 to 0.77% above its value 3 us later; start-up took 1.27 to
+1.63 us and the phase margin was 69.5 to 72.9 degrees. The clock-range rows,
+``recal`` and the block benches did not run, and none of it was repeated on
+the restored bias generator. The table below is from the first crossing run.
+
 ``make crossings`` runs each block's shortest bench once, outside CI, at the
 crossings of the ranges that the locked corners leave out: fast_low (ff,
 1.08 V, 85 C, best-case passives), slow_passive_fast (ss, 1.08 V, -20 C,

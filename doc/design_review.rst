@@ -168,9 +168,10 @@ the column says it is pending; pending items stand in ``signoff/pending``.
      - The clock stopped for 5 us in a ramp: the search ended 8.5% low
        with ``fail`` low.
      - low
-     - The clock range is stated (19 to 21 MHz) and calibration needs it
+     - The clock range is stated from the cycle counts, about 17.5 to
+       20 MHz (design notes, Logic), and calibration needs the clock
        uninterrupted; a stopped clock is not detected.
-     - Crossing runs at 19 and 21 MHz (``make crossings``).
+     - A crossing row at 17.5 MHz (``make crossings``), not run yet.
    * - P1
      - A check on the first grant fails good parts: a DAC ramp legally
        crosses at 0.24 us on a trial of 1.5 times the target.

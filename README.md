@@ -63,7 +63,7 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 | iout | analog out | sinks 2 uA after calibration into 0.4 to 0.8 V |
 | iref | analog in | the bench sinks 20 uA from it; parked at vss while the reference branch is off |
 | vref | analog in | ramp threshold, vdd - 0.4 V |
-| clk | in | 20 MHz, free-running; calibration needs it uninterrupted, and a stopped clock is not detected |
+| clk | in | 20 MHz, free-running; the sequence allows about 17.5 to 20 MHz; calibration needs it uninterrupted, and a stopped clock is not detected |
 | rst_n | in | asynchronous reset, clears the kept code |
 | en | in | rising edge calibrates, or wakes with a valid kept code; falling edge sleeps |
 | recal | in | a pulse starts a new calibration while enabled |
@@ -72,51 +72,37 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 
 ## Results
 
-All figures below come from one run of `make test` through `.ci/run` on a
-clean clone of commit e70f945, on 2026-12-20, which ran
-`signoff run signoff/scout_bias.toml` whole. Every figure is from the
-schematic (no block is drawn yet), with the kit's models at the three locked
-corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff,
-1.32 V, 85 C). The worst value over the corners and samples is given. The
-verdict of that run was `SIGNOFF OPEN`: every failing item stands in
-`signoff/pending`.
+The figures below come from `signoff sim` runs made while this version was
+built, one bench at a time, each named with its view: the schematic, or the
+drawn array extracted (the whole-circuit benches simulate the reduced view of
+Magic's extraction, `make extract`, with every other block schematic). The
+corners are the locked ones: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+-20 C) and fast (ff, 1.32 V, 85 C). The whole sign-off of this commit was
+not completed in the session that built it: a CI run of an earlier commit
+(c9c6e4a) was stopped after its calibration runs, once those showed that the
+bias generator then in place failed the accuracy row in mismatch sample 8
+(design notes, Bias generator). Every item that is known not to be met
+stands in `signoff/pending`, with its figure.
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Calibrated output error, typical corner | within 3% | -0.35% | typ |
-| Calibrated output error, every corner | within 3% | -0.35% to +0.28% | all |
-| Calibrated output error, 10 mismatch samples a corner | within 3% (stretch 1.5%) | -0.67% to +1.19% | fast sample 10 |
-| Enable to done | at most 10 us (stretch 5 us) | 8.53 us | slow |
-| DNL, 20 mismatch samples a corner | at most 0.9 LSB | 0.65 LSB | slow sample 15 |
-| Output error 2 us after wake-up | at most 3% | 0.22% | slow |
-| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 1.41% | slow |
-| Power during calibration | at most 170 uW | not measured (pending) | |
-| Supply current in hold | at most 3 uA | not measured (pending) | |
-| Bias generator start-up | at most 2 us | 1.48 us | fast |
-| Bias generator loop phase margin | at least 60 deg | 72.0 deg | fast |
-| Model against transistors | within 1% | not built (pending) | |
-| Ramp capacitance ratio, as output error | within 0.2% | -0.14% | slow |
-| Reset injection and IR drop residue, as output error | within 0.1% | -0.009% | typ |
-| Ramp leakage difference, as output error | within 0.1% | +0.015% | fast |
-| Comparator delay at 0.8 V/us, bias 40% low | at most 40 ns | 14.5 ns | slow |
-| Comparator offset after auto-zero, sigma of 10 samples | at most 0.3 mV | 0.12 mV | fast |
-| Skew of the two timing paths, 3 sigma of 10 samples | within 1.08 ns | -0.76 ns | fast |
-| Output regulation loop phase margin | at least 60 deg | 79.4 deg | fast |
-| Output settling after a 0.4 V step | at most 200 ns | 99 ns | slow |
-| `fail` with `iref` open | 1 | 1 | all |
-| Bias generator current powered down | at most 10 nA | 12.5 nA (pending) | fast |
+| Figure | Limit | Result | Where | View |
+|---|---|---|---|---|
+| Calibrated output error at done | within 3% | -0.21% | typ | extracted |
+| Same, mismatch samples 1 to 5 | within 3% (stretch 1.5%) | -0.61% to +0.54% | typ | extracted |
+| Enable to done | at most 10 us | 8.93 us (typ), 9.23 us (slow, schematic) | typ, slow | extracted, schematic |
+| Output at done against 3 us later | within 0.1% | +0.31% (pending) | typ | extracted |
+| Array output 300 ns after the dump turns off | within 0.2% | +0.32%, +0.13%, +0.79% (pending) | typ, slow, fast | extracted |
+| DNL of the array with its bias, no mismatch | at most 0.9 LSB | 0.11, 0.14, 0.09 LSB | typ, slow, fast | extracted |
+| DNL of the drawn array alone, 5 samples | at most 0.9 LSB | 0.28 to 0.58 LSB | all | extracted |
+| Supply current in hold, logic as kit cells | at most 3 uA | 2.85 uA (analog 1.95, hold block 0.90, header 0.0005) | fast | extracted |
+| Analog blocks' power while calibrating | at most 170 uW with the logic | 50.6 uW, the logic not simulated (pending) | typ | schematic |
+| `recal` from a running circuit | within 3% | code 255, -98% (pending) | typ | extracted |
+| `fail` with `vref` at the supply | 1 | 1 | typ | schematic |
+| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.29% | slow | schematic |
+| Output error 2 us after wake-up | at most 3% | 0.02% | typ | schematic |
 
-Since that run the DAC array is drawn, and the whole-circuit rows simulate
-its extraction. Its own configuration holds the DNL of the drawn array alone,
-and its figures are in the design notes, section Array layout.
-
-The power bench, with the logic as kit-cell transistors, does not complete
-yet (see `signoff/pending` and the design notes). The co-simulated wake-up
-bench of the same run gives the analog blocks alone, without the logic: 57.0,
-38.5 and 84.5 uW while calibrating, 1.30, 0.98 and 1.99 uA in hold, and 1.22,
-0.92 and 1.88 uA asleep with a kept code, at typ, slow and fast. The `signoff`
-run also noted that the operating points of `ramp_errors` and `ramp_leakage`
-converged only through ngspice's transient fallback.
+The drawn array passes DRC with no error and LVS with 288 devices and 151
+ports matched (`signoff run signoff/scout_bias_array.toml`, SIGNOFF PASS, in
+the development of this layout). The crossing runs are in the design notes.
 
 ## Building and testing
 
@@ -134,26 +120,13 @@ KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 | `make picture` | redraws `doc/dac_array.png` from that layout with KLayout |
 | `make test` | the unit tests of the measures, the logic's Icarus smoke bench, and `signoff run` whole on `signoff/scout_bias.toml` and `signoff/scout_bias_array.toml`, after printing `signoff/pending`; `.ci/run` calls it |
 
-CPU time of that run, by bench (ngspice runs on one thread each; the run
-used 8 cores):
-
-| Bench | Runs | s a run | CPU minutes |
-|---|---|---|---|
-| calibrate | 33 | 109 | 60.0 |
-| dnl | 60 | 63 | 63.4 |
-| comparator_paths | 30 | 30 | 15.2 |
-| wakeup | 3 | 125 | 6.2 |
-| supply | 3 | 108 | 5.4 |
-| iref_open | 3 | 87 | 4.3 |
-| power | 3 | stops, see `signoff/pending` | about 7, estimated: the fast run ends at its 5-minute limit |
-| ramp_errors | 3 | 38 | 1.9 |
-| comparator_delay | 6 | 10 | 1.0 |
-| array_settle, array_stability, startup, stability | 3 each | 1 to 12 | 1.6 |
-| bias_dc, ramp_leakage, arbiter, logic_cosim | 1 to 3 each | 2 to 9 | 0.8 |
-| all benches | 166 | | about 167 |
-
-The whole `.ci/run`, with the package installs and the build, took 1,314 s
-of wall time.
+CPU time of the calibration bench on the extracted array is about 5 to 6
+minutes a run (2.2 on the schematic), of the DNL bench about 3, of the recal
+bench about 12, and of the power bench about 5 (the co-simulated circuit,
+then the hold block's kit cells for 2 us). The stopped CI run of c9c6e4a had
+started 24 of its 33 calibration runs after 23 minutes on 8 cores; the whole
+sign-off is estimated at about 500 CPU-minutes, more than the 30 minutes on
+8 cores aimed at. The previous CI run (e70f945, schematic) took 1,314 s.
 
 ## Layout of the project
 
