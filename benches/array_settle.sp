@@ -13,7 +13,8 @@ vsupply vdd 0 {vdd}
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 
-* hold state: outsel and rnd high, cal, rampsel and boost low; each cell's gate line follows its steering
+* hold state: outsel and rnd high, cal, rampsel and boost low; each cell's gate line follows its steering,
+* but the stepped segment stays on the line, as every cell does while the code changes in a calibration
 rpwr high_source pwr 200
 routsel high_source outsel 200
 rrnd high_source rnd 200
@@ -44,7 +45,7 @@ xarray vdd 0 vgate sum iout_pin ramp_dac gate_a gate_b gate_d boost pwr_b code_o
 + xbin_b_1 code_off xbin_b_2 rnd xrnd_b code_on xgseg_b_0 code_on xgseg_b_1 code_on xgseg_b_2
 + code_on xgseg_b_3 code_on xgseg_b_4 code_on xgseg_b_5 code_on xgseg_b_6 code_on xgseg_b_7 code_on
 + xgseg_b_8 code_on xgseg_b_9 code_on xgseg_b_10 code_on xgseg_b_11 code_on xgseg_b_12 code_on
-+ xgseg_b_13 code_on xgseg_b_14 segment xgseg_b_15 code_off xgseg_b_16 code_off xgseg_b_17 code_off
++ xgseg_b_13 code_on xgseg_b_14 code_on xgseg_b_15 code_off xgseg_b_16 code_off xgseg_b_17 code_off
 + xgseg_b_18 code_off xgseg_b_19 code_off xgseg_b_20 code_off xgseg_b_21 code_off xgseg_b_22
 + code_off xgseg_b_23 code_off xgseg_b_24 code_off xgseg_b_25 code_off xgseg_b_26 code_off
 + xgseg_b_27 code_off xgseg_b_28 code_off xgseg_b_29 code_off xgseg_b_30 code_off xgbin_b_0
@@ -59,7 +60,7 @@ xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d 
 + xseg_b_30 code_off xbin_b_0 code_off xbin_b_1 code_off xbin_b_2 rnd xrnd_b code_on xgseg_b_0
 + code_on xgseg_b_1 code_on xgseg_b_2 code_on xgseg_b_3 code_on xgseg_b_4 code_on xgseg_b_5 code_on
 + xgseg_b_6 code_on xgseg_b_7 code_on xgseg_b_8 code_on xgseg_b_9 code_on xgseg_b_10 code_on
-+ xgseg_b_11 code_on xgseg_b_12 code_on xgseg_b_13 code_on xgseg_b_14 segment xgseg_b_15 code_off
++ xgseg_b_11 code_on xgseg_b_12 code_on xgseg_b_13 code_on xgseg_b_14 code_on xgseg_b_15 code_off
 + xgseg_b_16 code_off xgseg_b_17 code_off xgseg_b_18 code_off xgseg_b_19 code_off xgseg_b_20
 + code_off xgseg_b_21 code_off xgseg_b_22 code_off xgseg_b_23 code_off xgseg_b_24 code_off
 + xgseg_b_25 code_off xgseg_b_26 code_off xgseg_b_27 code_off xgseg_b_28 code_off xgseg_b_29
