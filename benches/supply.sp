@@ -3,7 +3,10 @@ supply: calibrate at 1.2 V and read from done, then hold the code at 1.08 V and 
 .include benches/stimulus.inc
 * every source starts at zero and the supply ramps in 50 ns, so the run needs no operating point,
 * which fails for some mismatch samples at the slow corner
-.param vlogic=1.2
+* the co-simulated logic's bridges cannot follow the supply, so its lines sit at the top of the range,
+* where every pmos they drive stays off as it would on the logic's own supply; at 1.2 V the pull-ups on
+* the bias generator's mirror gate conducted at 1.32 V and moved the output 11% at the fast corner
+.param vlogic=1.32
 
 * each supply level is held 3.4 us, so the bias loop has settled when it is read
 Vdd vdd 0 pwl(0 0 50n 1.2 10.5u 1.2 10.6u 1.08 14u 1.08 14.1u 1.32)

@@ -546,9 +546,13 @@ Supply row at 1.41% at slow
    the bench: it read the output 1 us after each supply step, while the bias
    loop was still settling, and the co-simulated logic drove its lines at the
    corner's supply (1.08 V at slow) while the bench ran the circuit at 1.2 V.
-   The logic's bridges now follow the bench's logic supply, each supply
-   level is held 3.4 us, and the 1.2 V value is read from ``done``: 0.29% at
-   slow.
+   Each supply level is now held 3.4 us and the 1.2 V value is read from
+   ``done``: 0.29% at slow. The logic's bridges take their level from the
+   deck (``vlogic``); held at 1.2 V while the supply stepped to 1.32 V, the
+   pmos pull-ups that the logic drives on the bias generator's mirror gate
+   conducted and moved the output 11% at the fast corner, so the supply
+   bench holds the logic at 1.32 V, where every pmos it drives stays off as
+   on the logic's own supply.
 
 Crossing runs
 -------------

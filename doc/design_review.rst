@@ -162,7 +162,8 @@ the column says it is pending; pending items stand in ``signoff/pending``.
      - The rest was the bench: it read the output 1 us after each supply
        step, while the bias loop still settled, and drove the logic lines
        at the corner's supply instead of the bench's. The bench now holds
-       each level 3.4 us and reads the 1.2 V value from ``done``.
+       each level 3.4 us, reads the 1.2 V value from ``done``, and holds the
+       logic lines at the top of the supply range.
      - Row ``supply`` at every corner, read from ``done``.
    * - L7
      - The clock stopped for 5 us in a ramp: the search ended 8.5% low
