@@ -92,7 +92,9 @@ stands in `signoff/pending`, with its figure.
 | Array output loop phase margin, settling after a 0.4 V step | at least 60 deg, at most 200 ns | 62.2 deg (fast), 131 ns (slow) | all | extracted |
 | Bias generator start-up, loop phase margin | at most 2 us, at least 60 deg | 1.49 us (fast), 71.6 deg (fast) | all | schematic |
 | Bias generator powered down | at most 10 nA | 15.6 nA (pending) | fast | schematic |
-| Output at done against 3 us later | within 0.1% | +0.31% (pending) | typ | extracted |
+| Output at done against 3 us later | within 0.1% | +0.31%, +0.84% (pending) | typ, fast | extracted |
+| Calibrated output error, fast corner and 4 mismatch samples | within 3% | +0.88% to +1.50% | fast | extracted |
+| `fail` with `iref` open | 1 | 1 | all | extracted |
 | Array output 300 ns after the dump turns off | within 0.2% | +0.32%, +0.13%, +0.79% (pending) | typ, slow, fast | extracted |
 | DNL of the array with its bias, no mismatch | at most 0.9 LSB | 0.11, 0.14, 0.09 LSB | typ, slow, fast | extracted |
 | DNL of the drawn array alone, 5 samples | at most 0.9 LSB | 0.28 to 0.58 LSB | all | extracted |
