@@ -98,12 +98,12 @@ stands in `signoff/pending`, with its figure.
 | Array output 300 ns after the dump turns off | within 0.2% | +0.32%, +0.13%, +0.79% (pending) | typ, slow, fast | extracted |
 | DNL of the array with its bias, no mismatch | at most 0.9 LSB | 0.11, 0.14, 0.09 LSB | typ, slow, fast | extracted |
 | DNL of the drawn array alone, 5 samples | at most 0.9 LSB | 0.28 to 0.58 LSB | all | extracted |
-| Supply current in hold, logic as kit cells | at most 3 uA | 2.85 uA (analog 1.95, hold block 0.90, header 0.0005) | fast | extracted |
+| Supply current in hold, logic as kit cells | at most 3 uA | 1.32, 0.99, 2.85 uA (fast: analog 1.95, hold block 0.90, header 0.0005) | typ, slow, fast | extracted |
 | Analog blocks' power while calibrating | at most 170 uW with the logic | 50.6 uW, the logic not simulated (pending) | typ | schematic |
 | `recal` from a running circuit | within 3% | code 255, -98% (pending) | typ | extracted |
 | `fail` with `vref` at the supply | 1 | 1 | typ | schematic |
-| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.29% | slow | schematic |
-| Output error 2 us after wake-up | at most 3% | 0.02% | typ | schematic |
+| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.28%, 0.26%, 1.52% (pending) | typ, slow, fast | extracted |
+| Output error 2 us after wake-up | at most 3% | 0.25%, 0.46%, 0.12% | typ, slow, fast | extracted |
 
 The drawn array passes DRC with no error and LVS with 288 devices and 151
 ports matched (`signoff run signoff/scout_bias_array.toml`, SIGNOFF PASS, in
