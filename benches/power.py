@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, number, read_values, readout  # noqa: E402
+from measure import MeasureError, level, number, read_values, readout  # noqa: E402
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -25,6 +25,8 @@ def sums(circuit, logic, supply):
     co-simulated circuit draws only the analog blocks' current from vdd. The series meters read a
     drawn current positive, the header's source negative."""
     circuit_values, logic_values = read_values(circuit), read_values(logic)
+    if level(logic_values, "done_level", supply) != 1:
+        raise MeasureError("the hold block did not reach hold: done is low")
     analog_cal, analog_hold = (number(circuit_values, name) for name in ("i_cal", "i_hold"))
     logic_hold, header = number(logic_values, "i_hold"), -number(logic_values, "i_header")
     for name, current in (("analog_cal", analog_cal), ("analog_hold", analog_hold),

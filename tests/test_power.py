@@ -33,7 +33,7 @@ def test_code_include_undecided_or_missing_fails():
 
 
 def test_sums_known_answer():
-    result = power.sums(log(i_cal=50e-6, i_hold=1.5e-6), log(i_hold=0.4e-6, i_header=-0.1e-6), 1.2)
+    result = power.sums(log(i_cal=50e-6, i_hold=1.5e-6), log(i_hold=0.4e-6, i_header=-0.1e-6, done_level=1.2), 1.2)
     assert result["hold_ua"] == pytest.approx(2.0)
     assert result["logic_hold_ua"] == pytest.approx(0.4)
     assert result["header_off_na"] == pytest.approx(100.0)
@@ -42,13 +42,23 @@ def test_sums_known_answer():
 
 def test_sums_wrong_sign_or_missing_fails():
     with pytest.raises(measure.MeasureError):
-        power.sums(log(i_cal=50e-6, i_hold=-1.5e-6), log(i_hold=0.4e-6, i_header=-0.1e-6), 1.2)
+        power.sums(log(i_cal=50e-6, i_hold=-1.5e-6), log(i_hold=0.4e-6, i_header=-0.1e-6, done_level=1.2), 1.2)
     with pytest.raises(measure.MeasureError):
-        power.sums(log(i_cal=50e-6, i_hold=1.5e-6), log(i_hold=0.4e-6, i_header=0.1e-6), 1.2)
+        power.sums(log(i_cal=50e-6, i_hold=1.5e-6), log(i_hold=0.4e-6, i_header=0.1e-6, done_level=1.2), 1.2)
     with pytest.raises(measure.MeasureError):
-        power.sums(log(i_cal=50e-6, i_hold=1.5e-6), log(i_hold=0.4e-6), 1.2)
+        power.sums(log(i_cal=50e-6, i_hold=1.5e-6), log(i_hold=0.4e-6, done_level=1.2), 1.2)
     with pytest.raises(measure.MeasureError):
-        power.sums(log(i_cal=50e-6, i_hold="nan"), log(i_hold=0.4e-6, i_header=-0.1e-6), 1.2)
+        power.sums(log(i_cal=50e-6, i_hold="nan"), log(i_hold=0.4e-6, i_header=-0.1e-6, done_level=1.2), 1.2)
+
+
+def test_sums_hold_not_reached_fails():
+    circuit = log(i_cal=50e-6, i_hold=1.5e-6)
+    with pytest.raises(measure.MeasureError):
+        power.sums(circuit, log(i_hold=0.4e-6, i_header=-0.1e-6, done_level=0.0), 1.2)
+    with pytest.raises(measure.MeasureError):
+        power.sums(circuit, log(i_hold=0.4e-6, i_header=-0.1e-6, done_level=0.6), 1.2)
+    with pytest.raises(measure.MeasureError):
+        power.sums(circuit, log(i_hold=0.4e-6, i_header=-0.1e-6), 1.2)
 
 
 def test_prepare_includes_after_the_title(tmp_path):
