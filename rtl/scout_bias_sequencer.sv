@@ -41,6 +41,7 @@ module scout_bias_sequencer (
   localparam int RampCycles    = 16;
   localparam int FinishCycles  = 14;  // hand-over, line release, dump off once cascode A has its gate, then the line settles
   localparam int EarlyCycles   = 5;   // a reference comparator seen by this ramp count fired within 4 cycles of the release
+  localparam int DropCycles    = 4;   // the gate line discharged through the power-down switch before a restart
 
   typedef enum logic [2:0] {
     Sleep   = 3'd0,
@@ -49,7 +50,8 @@ module scout_bias_sequencer (
     Ramp    = 3'd3,
     Finish  = 3'd4,
     Hold    = 3'd5,
-    Wake    = 3'd6
+    Wake    = 3'd6,
+    Drop    = 3'd7
   } state_t;
 
   // synchroniser fill: two cycles after the release, while the held state is loaded
@@ -160,6 +162,10 @@ module scout_bias_sequencer (
         state_d = Hold;
         count_d = '0;
       end
+      Drop: if (count == 6'(DropCycles - 1)) begin
+        state_d = PowerUp;
+        count_d = '0;
+      end
       default: count_d = '0;
     endcase
 
@@ -175,7 +181,9 @@ module scout_bias_sequencer (
       if (en_rise && valid) begin
         state_d = Wake;
       end else begin
-        state_d     = PowerUp;
+        // A search from a running bias generator starts from power-down, as the first one does:
+        // the boost joined to a running core lifts its mirror gate and stops it.
+        state_d     = state_t'(pwr_held ? Drop : PowerUp);
         valid_d     = 1'b0;
         timed_out_d = 1'b0;
         bit_index_d = 3'd7;

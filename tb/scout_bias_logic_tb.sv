@@ -146,6 +146,22 @@ module scout_bias_logic_tb;
     end
   endtask
 
+  // a search from a running bias generator starts with the power dropped, and no boost
+  task automatic search_start(input string name);
+    int n;
+    bit dropped;
+    n = 0;
+    dropped = 1'b0;
+    while (!cal && n < WakeCycles + 8) begin
+      @(posedge clk);
+      #1;
+      if (!pwr && !boost) dropped = 1'b1;
+      n++;
+    end
+    check(cal && !done, {name, ": search started"});
+    check(dropped, {name, ": power dropped before the search"});
+  endtask
+
   // a new search by recal, with en already high
   task automatic calibrate(input int to, input int delay, input bit expect_fail,
                            input int expect_code, input string name);
@@ -155,8 +171,7 @@ module scout_bias_logic_tb;
     #7 recal = 1'b1;
     cycles(2);
     #7 recal = 1'b0;
-    cycles(WakeCycles);
-    check(cal && !done, {name, ": search started"});
+    search_start(name);
     wait_done(400, took);
     #1;
     check(done, {name, ": done"});
@@ -180,8 +195,7 @@ module scout_bias_logic_tb;
     #7 recal = 1'b1;
     cycles(1);
     #7 recal = 1'b0;
-    cycles(WakeCycles);
-    check(cal && !done, {name, ": search started"});
+    search_start(name);
     wait_done(400, took);
     #1;
     check(done && fail == expect_fail, $sformatf("%s: done %0d fail %0d code %0d", name, done, fail,
