@@ -18,7 +18,8 @@ XM5 core_x mirror_gate vdd vdd sg13_lv_pmos w=0.5u l=2u m=2
 XM6 core_y mirror_gate vdd vdd sg13_lv_pmos w=0.5u l=2u m=2
 
 * amplifier holding core_x on core_y
-XM7 tail core_x_low vss vss sg13_lv_nmos w=0.5u l=5u  ; 0.05 uA
+XM7 tail_foot core_x_low vss vss sg13_lv_nmos w=0.5u l=5u  ; 0.05 uA
+XM42 tail pwr tail_foot vss sg13_lv_nmos w=0.5u l=0.13u  ; stacks XM7, which leaks 1.7 nA at the fast corner with its gate at vss
 XM38 tail_boost core_x_low vss vss sg13_lv_nmos w=0.5u l=5u m=3  ; x4 tail in boost, so the loop slews the boost gates
 XM39 tail boost tail_boost vss sg13_lv_nmos w=0.5u l=0.13u
 XM8 amp_mirror core_y tail vss sg13_lv_nmos w=2u l=1u
@@ -31,7 +32,8 @@ XC1 amplifier_out vdd cap_cmim w=20u l=20u  ; dominant pole, to vdd so the mirro
 XC2 pwr start cap_cmim w=10u l=10u
 XM12 start core_x vss vss sg13_lv_nmos w=1u l=1u  ; gate on two diodes, so a weak leakage-fed core does not release it
 XM13 start power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
-XM14 mirror_gate start vss vss sg13_lv_nmos w=0.15u l=5u  ; weak, a few uA
+XM14 mirror_gate start kick_foot vss sg13_lv_nmos w=0.15u l=5u  ; weak, a few uA
+XM43 kick_foot pwr vss vss sg13_lv_nmos w=0.3u l=0.13u  ; stacks XM14, which leaks 2.7 nA at the fast corner with its gate at vss
 
 * power down
 XM15 mirror_gate pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u
