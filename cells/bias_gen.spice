@@ -66,13 +66,17 @@ XM24 comparator_unit comparator_gate vdd vdd sg13_lv_pmos w=0.5u l=2u m=2
 * comparator tap isolated from the mirror gate while off
 * Its channel collapsing at the end of a calibration kicked the mirror gate 0.86 mV, and the loop took
 * 2 us to settle it. The pair's middle node is pulled to vss once it is off, so the switch on the
-* mirror gate sees its gate above both terminals and leaks nothing into it at 85 C.
+* mirror gate sees its gate above both terminals and leaks nothing into it at 85 C. Powered down, the
+* guard lets go and the tap is pulled to vdd, so neither the pair nor XM24 has the supply across it.
 XMcs1 mirror_gate cal_low isolation_mid vdd sg13_lv_pmos w=0.22u l=0.13u
 XMcs2 isolation_mid cal_low comparator_gate vdd sg13_lv_pmos w=0.15u l=0.13u
 XMcg isolation_mid cal_slow vss vss sg13_hv_nmos w=0.3u l=0.45u  ; thick oxide: a thin one leaks 1 nA off the mirror gate at 85 C while calibrating
 XMcd mirror_gate cal mirror_gate vdd sg13_lv_pmos w=0.15u l=0.13u  ; takes back XMcs1's channel charge
+XMcu comparator_gate pwr vdd vdd sg13_hv_pmos w=0.3u l=0.4u  ; thick oxide, as it sits on the mirror gate while calibrating
 XMsn cal_slow cal vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMsp cal_slow cal vdd vdd sg13_lv_pmos w=0.15u l=2u  ; slow rise: the guard waits until the pair is off
+XMsp cal_slow cal slow_top vdd sg13_lv_pmos w=0.15u l=2u  ; slow rise: the guard waits until the pair is off
+XMsq slow_top power_low vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ; guard off while powered down
+XMso cal_slow power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
 XM25 comparator_diode cal_low comparator_unit vdd sg13_lv_pmos w=0.3u l=0.13u
 XM26 comparator_diode comparator_diode vss vss sg13_lv_nmos w=1u l=2u
 XM34 comparator_diode cal_low vss vss sg13_lv_nmos w=0.3u l=0.13u  ; stops the x7 mirror amplifying the switch leakage
