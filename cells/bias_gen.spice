@@ -44,8 +44,8 @@ XM41 core_y power_low vss vss sg13_lv_nmos w=0.15u l=0.13u
 * array gate line current, x16 in boost
 XM17 line_source mirror_gate vdd vdd sg13_lv_pmos w=0.5u l=2u m=15  ; 0.75 uA
 XM18 line_source boost_gate vdd vdd sg13_lv_pmos w=0.5u l=2u m=225  ; 11.25 uA, same unit as XM17 for the x16 ratio
-XM36 ibias_dac pwr line_switch vss sg13_lv_nmos w=2u l=0.13u  ; stacks the mirror leakage when off
-XM44 line_switch pwr line_source vss sg13_lv_nmos w=2u l=0.13u  ; a pair, since one leaks 4.3 nA at the fast corner with 1.3 V across it
+XM36 ibias_dac pwr line_switch vss sg13_lv_nmos w=1u l=0.13u  ; stacks the mirror leakage when off; half width, as the gate tunnelling from pwr joins the line
+XM44 line_switch pwr line_source vss sg13_lv_nmos w=1u l=0.13u  ; a pair, since one leaks 4.3 nA at the fast corner with 1.3 V across it
 XM37 ibias_dac power_low vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM19 boost_gate boost mirror_gate vss sg13_lv_nmos w=0.3u l=0.13u
 XM20 boost_gate boost_low mirror_gate vdd sg13_lv_pmos w=0.3u l=0.13u
