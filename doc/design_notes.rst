@@ -148,6 +148,76 @@ Gate line 2% off 1 us after a boost (missed)
    which alone leaves about 0.5% at fast after 1 us. The row stands in the
    pending list with the second attempt, the design kept.
 
+Powered-down current of 15.6 nA at the fast corner
+   ``bias_dc`` read 15.6 nA at fast with ``pwr`` low against 10 nA (0.44 nA
+   at typ, 0.08 nA at slow); the comparator tap's isolation pair had raised
+   it from 12.5 nA. A copy of the bench with a 0 V source at each device's
+   drain and supply terminals split it as below. The bench reads 2 to 3 us
+   after ``pwr`` falls, while the line mirror's leakage is still charging its
+   drain towards vdd; held powered down, the block draws 17.3 nA.
+
+   .. list-table:: Powered-down current at fast, bias_dc, development run
+      :header-rows: 1
+
+      * - Path to vss
+        - 28 to 29 us
+        - Held
+      * - Kick device XM14, l = 5 um, gate at vss
+        - 2.72 nA
+        - 2.72 nA
+      * - Line switch XM36, fed by the 240 line mirror units
+        - 2.31 nA
+        - 4.26 nA
+      * - Cascode gate pull-down XM16, fed by XM31 and XM22
+        - 2.10 nA
+        - 2.10 nA
+      * - Control inverters and the guard's driver, nmos off
+        - 2.10 nA
+        - 2.10 nA
+      * - Amplifier tail XM7 and XM38, l = 5 um, gates at vss
+        - 1.96 nA
+        - 1.96 nA
+      * - XM24 through XM25, the tap floating at 1.10 V
+        - 1.53 nA
+        - 1.53 nA
+      * - XMcs1 from the mirror gate at vdd into the guard
+        - 1.13 nA
+        - 1.13 nA
+      * - Comparator output mirror through XM35
+        - 0.82 nA
+        - 0.82 nA
+      * - Core pull-downs XM40 and XM41
+        - 0.30 nA
+        - 0.30 nA
+      * - Gate tunnelling of the devices held on
+        - 0.65 nA
+        - 0.41 nA
+
+   Three attempts, development runs of ``bias_dc`` at fast:
+
+   * The kick device and the amplifier's tail are stacked with a
+     minimum-length switch on ``pwr`` at their foot: 11.6 nA (13.3 nA held).
+   * The guard also held the pair's middle node at vss with ``pwr`` low, so
+     XMcs1 had the supply across it, and the tap, left floating, settled at
+     1.10 V and opened XM24. The guard's driver is now a nor of ``cal`` and
+     ``pwr``, and a thick-oxide pmos pulls the tap to vdd while powered down:
+     8.57 nA (10.3 nA held). Releasing the guard alone read 9.90 nA, as the
+     pair's leakage charges the tap by about 10 mV/us.
+   * The line switch, with 1.3 V across it once the mirror's leakage has
+     charged its drain, is a stacked pair of 1 um devices: 6.49 nA (6.43 nA
+     held). A pair of 2 um devices read 7.03 nA, but doubled the gate
+     tunnelling from ``pwr`` into the line, which rises with the supply, and
+     the line row read 0.69%/V at fast against 0.50%/V.
+
+   With the third, ``bias_dc`` reads 0.21, 0.06 and 6.49 nA at typ, slow and
+   fast. Its other currents moved by under 0.02%, the line row by under
+   0.1%/V towards zero, and the phase margin by under 0.01 degree. Start-up
+   is 0.01 to 0.08 us faster; the cascode gate settles 0.13 us later at typ
+   (5.10 us) and 0.10 us later at fast (1.65 us), 0.03 us sooner at slow.
+   ``wakeup`` at typ reads 0.248% at 2 us as before. Of the 6.5 nA left, the
+   cascode boost mirror XM31 leaks 1.9 nA into the cascode gate pull-down and
+   the three control inverters 1.6 nA.
+
 Comparator
 ----------
 
