@@ -49,9 +49,21 @@ Restart latch and joined boost gates, withdrawn
    nominal), and in the CI run of c9c6e4a the first search step then went the
    wrong way: the calibration ended at code 127, -11.9%, in typ sample 8 and
    at -3.7% in slow sample 8. The previous bias generator was restored, with
-   the comparator tap's isolation kept, and the ``recal`` collapse (L2) stands
-   open in the pending list. The figures in the entries below are those of
-   the withdrawn design.
+   the comparator tap's isolation kept. The figures in the entries below are
+   those of the withdrawn design.
+
+Recal stopped the running core
+   A ``recal`` from hold, or during a search, boosted a core that was still
+   running, and the boost mirror's gate, waiting at vdd, lifted the mirror
+   gate and stopped the core: code 255 and -98% at the second ``done`` (recal
+   bench, typ). The logic now starts such a search from power-down, as the
+   first one starts: while ``pwr`` is high the sequencer first holds it low
+   for four cycles (200 ns), which discharges the core and the gate line
+   through their power-down switches, and the boost and the kick then meet
+   a cold core. The recal bench ends with the same code as the first search
+   and ``fail`` low: +0.09% (typ), +1.17% (slow) and +1.13% (fast), from
+   development runs with the drawn array extracted and the previous
+   powered-down fixes.
 
 Boost on a running core stopped it
    The boost mirror's gate waited at vdd and was joined to the mirror gate by
