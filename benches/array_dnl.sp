@@ -97,7 +97,7 @@ Xseg28 seg_28 seg_b_28 segment_line off_at={code_start+24*code_period}
 Xseg29 seg_29 seg_b_29 segment_line off_at={code_start+16*code_period}
 Xseg30 seg_30 seg_b_30 segment_line off_at={code_start+8*code_period}
 
-Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1 seg_2
+Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d dump boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1 seg_2
 + seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5 seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8 seg_9 seg_b_9
 + seg_10 seg_b_10 seg_11 seg_b_11 seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14 seg_15 seg_b_15 seg_16
 + seg_b_16 seg_17 seg_b_17 seg_18 seg_b_18 seg_19 seg_b_19 seg_20 seg_b_20 seg_21 seg_b_21 seg_22 seg_b_22

@@ -8,14 +8,14 @@ XMd dump steer_b unit_drain vss sg13_lv_nmos w=0.5u l=0.13u
 * The middle node is lifted by the guard once the pair is off, so the switch on the line sees its gate
 * below both terminals. A single off switch leaks 0.33 nA from the line at 85 C, which the replica
 * loses only in hold, where calibration cannot see it.
-XMg1 vgate gate_on line_mid vss sg13_lv_nmos w=0.23u l=0.13u
+XMg1 vgate gate_on line_mid vss sg13_lv_nmos w=0.33u l=0.13u  ; its channel charge offsets the middle node's wiring to the line, which the guard lifts at the release
 XMg2 line_mid gate_on unit_gate vss sg13_lv_nmos w=0.15u l=0.13u
 XMgg vdd gate_off line_mid vss sg13_lv_nmos w=0.15u l=0.13u  ; guard follower, no pmos in the array
 XMgd unit_gate gate_off vss vss sg13_hv_nmos w=0.3u l=0.45u  ; unit held off; thick oxide, as a thin one leaks 0.2 nA off the line at 85 C while it is on the line
 XMgc vgate gate_off vgate vss sg13_lv_nmos w=0.15u l=0.13u
 .ends dac_switch
 
-.subckt dac_array vdd vss vgate sum iout ramp_dac gate_a gate_b gate_d boost pwr_b
+.subckt dac_array vdd vss vgate sum iout ramp_dac gate_a gate_b gate_d dump boost pwr_b
 + seg_0 seg_b_0 seg_1 seg_b_1 seg_2 seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5
 + seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8 seg_9 seg_b_9 seg_10 seg_b_10 seg_11 seg_b_11
 + seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14 seg_15 seg_b_15 seg_16 seg_b_16 seg_17 seg_b_17
@@ -116,5 +116,5 @@ Xsw_r vdd vss gate_r drain_r vgate sum dump rnd rnd_b grnd grnd_b dac_switch
 * output cascodes
 XMca iout gate_a sum vss sg13_lv_nmos w=2u l=0.5u  ; A: sum to iout, 0.2 V of headroom at iout = 0.4 V
 XMcb ramp_dac gate_b sum vss sg13_lv_nmos w=2u l=0.5u  ; B: sum to ramp_dac, same size as A so the hand-over keeps the sum node
-XMcd vdd gate_d dump vss sg13_lv_nmos w=2u l=0.5u  ; dump keeps an unselected cell's drain near the sum while calibrating
+XMcd vdd gate_d dump vss sg13_lv_nmos w=2u l=0.5u  ; dump keeps an unselected cell's drain near the sum, and in hold still
 .ends dac_array

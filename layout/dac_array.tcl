@@ -87,7 +87,7 @@ proc turned {box} {
 # the unit's poly contact covers 80% of its gate, so it ends 1 um short of the drain contact
 set unit_pins [device unit 0.5 10 80]
 foreach pin {d s g} {set unit_$pin [turned [dict get $unit_pins $pin]]}
-foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.23 0.13 100 switch_narrow 0.15 0.13 100 \
+foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.33 0.13 100 switch_narrow 0.15 0.13 100 \
                             cascode 2 0.5 100 boost_diode 5.3 2.5 50 boost_switch 4 0.13 100 pull_down 1 0.13 100} {
     set pins($name) [device $name $w $l $polycov]
 }
@@ -322,9 +322,10 @@ set rail_x [dict create dump 0.345 sum 2.055 vss 2.935 vgate 6.97 vdd 8.785]
 set control_y [dict create steer 0.85 steer_b 1.27 gate_on 1.69 gate_off 2.11]
 set gate_exit {-0.5 -0.85 0.8}
 set drain_exit {-1.3 -1.45}
+set line_mid_dy -1.2
 
 proc switch_group {x y unit_gate unit_drain controls} {
-    global pins rail_x control_y gate_exit drain_exit lines
+    global pins rail_x control_y gate_exit drain_exit lines line_mid_dy
     set devices {
         switch_wide   0.6  steer_b  dump       unit_drain
         switch_wide   1.8  steer    unit_drain sum
@@ -375,16 +376,19 @@ proc switch_group {x y unit_gate unit_drain controls} {
     lassign $drain_exit drain_exit_x drain_track_dy
     set ug_y [expr {$y + $gate_track_dy}]
     set ud_y [expr {$y + $drain_track_dy}]
-    foreach {left net track_y} [list 0 unit_drain $ud_y 2 unit_gate $ug_y 3 line_mid $ug_y] {
+    foreach {left net track_y} [list 0 unit_drain $ud_y 2 unit_gate $ug_y] {
         set stub_x [expr {([lindex $contact($left,s) 0] + [lindex $contact([expr {$left + 1}],d) 0]) / 2.0}]
         rect m1 [expr {$stub_x - 0.13}] [expr {$track_y - 0.15}] [expr {$stub_x + 0.13}] [lindex $contact($left,s) 1]
         via 1 $stub_x $track_y v h
         set stub($net) $stub_x
     }
+    # line_mid low on metal1, away from the gate line's stack and plate
+    set lm_y [expr {$y + $line_mid_dy}]
+    set stub_x [expr {([lindex $contact(3,s) 0] + [lindex $contact(4,d) 0]) / 2.0}]
     lassign $contact(6,d) mid_x mid_y
-    rect m1 [expr {$mid_x - 0.13}] [expr {$ug_y - 0.15}] [expr {$mid_x + 0.13}] $mid_y
-    via 1 $mid_x $ug_y v h
-    hwire m2 $stub(line_mid) $mid_x $ug_y
+    rect m1 [expr {$stub_x - 0.13}] [expr {$lm_y - 0.08}] [expr {$stub_x + 0.13}] [lindex $contact(3,s) 1]
+    rect m1 [expr {$mid_x - 0.13}] [expr {$lm_y - 0.08}] [expr {$mid_x + 0.13}] $mid_y
+    rect m1 $stub_x [expr {$lm_y - 0.08}] $mid_x [expr {$lm_y + 0.08}]
 
     # exits: the drain on metal4 at its track, the gate up a metal3 jog to its own height
     set exit_x [expr {$x + $drain_exit_x}]
@@ -574,9 +578,7 @@ foreach {net low high} [list dump [expr {$lower_y + 0.3}] $switch_top sum [expr 
                             vgate [expr {$lower_y + 0.1}] $switch_top vdd $vdd_y $switch_top] {
     set x [expr {$switch_x + [dict get $rail_x $net]}]
     vwire m3 $x $low $high
-    if {$net ne "dump"} {
-        pin $net m3 [expr {$x - 0.1}] [expr {$high - 0.5}] [expr {$x + 0.1}] [expr {$high + 0.15}]
-    }
+    pin $net m3 [expr {$x - 0.1}] [expr {$high - 0.5}] [expr {$x + 0.1}] [expr {$high + 0.15}]
 }
 
 select top cell
