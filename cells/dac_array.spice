@@ -8,7 +8,7 @@ XMd dump steer_b unit_drain vss sg13_lv_nmos w=0.5u l=0.13u
 * The middle node is lifted by the guard once the pair is off, so the switch on the line sees its gate
 * below both terminals. A single off switch leaks 0.33 nA from the line at 85 C, which the replica
 * loses only in hold, where calibration cannot see it.
-XMg1 vgate gate_on line_mid vss sg13_lv_nmos w=0.33u l=0.13u  ; its channel charge offsets the middle node's wiring to the line, which the guard lifts at the release
+XMg1 vgate gate_on line_mid vss sg13_lv_nmos w=0.23u l=0.13u
 XMg2 line_mid gate_on unit_gate vss sg13_lv_nmos w=0.15u l=0.13u
 XMgg vdd gate_off line_mid vss sg13_lv_nmos w=0.15u l=0.13u  ; guard follower, no pmos in the array
 XMgd unit_gate gate_off vss vss sg13_hv_nmos w=0.3u l=0.45u  ; unit held off; thick oxide, as a thin one leaks 0.2 nA off the line at 85 C while it is on the line
@@ -116,5 +116,5 @@ Xsw_r vdd vss gate_r drain_r vgate sum dump rnd rnd_b grnd grnd_b dac_switch
 * output cascodes
 XMca iout gate_a sum vss sg13_lv_nmos w=2u l=0.5u  ; A: sum to iout, 0.2 V of headroom at iout = 0.4 V
 XMcb ramp_dac gate_b sum vss sg13_lv_nmos w=2u l=0.5u  ; B: sum to ramp_dac, same size as A so the hand-over keeps the sum node
-XMcd vdd gate_d dump vss sg13_lv_nmos w=2u l=0.5u  ; dump keeps an unselected cell's drain near the sum, and in hold still
+XMcd vdd gate_d dump vss sg13_lv_nmos w=2u l=0.5u  ; dump keeps an unselected cell's drain near the sum while calibrating
 .ends dac_array

@@ -90,10 +90,14 @@ XMpb gate_b cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMcn cal_b cal vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMcp cal_b cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* dump held in hold
-* The dump cascode stays on vcas after the hand-over. Turned off, it left the dump and the unselected
-* drains floating, and at 85 C the off units' leakage pulled them down over a microsecond, coupling
-* through the drain wiring into the selected cells' drains. Four units keep it biased, so the dump
-* settles within 200 ns of the release instead of creeping.
-XMka dump vgate vss vss sg13_lv_nmos w=0.5u l=10u m=4  ; 63 nA at typ
+XMtdn gate_d cal vcas vss sg13_lv_nmos w=0.5u l=0.13u
+XMtdp gate_d cal_b vcas vdd sg13_lv_pmos w=0.5u l=0.13u
+XMpdd gate_d cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* dump to vss in hold
+* Left floating, the dump and the unselected drains were pulled down over a microsecond by the off
+* units' leakage at 85 C (1.15 nA a unit at ff), and the drain wiring drew that slow edge out of the
+* selected drains. Held on its cascode with a keep-alive, it passed that leakage and added 0.28 uA
+* to the hold current at fast.
+XMpdump dump cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends dac_control

@@ -603,29 +603,24 @@ Output at done 0.3 to 0.8% high on the drawn array (fourth attempt)
    (slow) and +0.79% (fast) against 0.2%, and the calibration's output at
    ``done`` stood +0.31% (typ) and +0.84% (fast) above its value 3 us later.
    Tying groups of the extracted coupling capacitors to vss in turn found
-   three causes. The gate switches' middle nodes, which the guards lift by
+   two causes. The gate switches' middle nodes, which the guards lift by
    about 0.6 V at the release, couple 6.5 fF to the gate line over the 35
    cells; their link to the guard now runs on metal1 below the row (5.6 fF
-   left), and the line switch went from 0.23 to 0.33 um so that its channel
-   charge offsets the rest. The dump cascode turned off at the hand-over and
-   left the dump and the unselected drains floating; at the fast corner the
-   off units' leakage (1.15 nA a unit at ff, 85 C) pulled them from 0.21 V to
-   vss over a microsecond, and the drain wiring (7 fF between neighbouring
-   drain tracks) drew that edge out of the selected cells' drains (+4.5 nA in
-   the one-unit cell 300 ns after the hand-over). The dump cascode now stays
-   on ``vcas`` in hold, with four units on the dump (63 nA at typ) so that it
-   settles within 200 ns of the release. Tried and dropped: thick-oxide
-   steering switches (no change, and 20 mV across them at slow), a pull-down
-   on the dump (its fall moved the gate line, -0.43% at slow), the cascode
-   without the keep-alive (the dump crept for microseconds at slow, -0.23%),
-   and its gate moved to the booster's output in hold, away from ``vcas``,
-   which the ramps leave settling for 2 us (the calibration's figure grew to
-   +0.30% at slow). ``array_handover`` now reads +0.08% (typ), -0.09% (slow)
-   and +0.17% (fast), and the output at ``done`` stands +0.16% (typ), +0.18%
-   (slow) and +0.14% (fast) above its value 3 us later (calibrate), from
-   development runs with the drawn array extracted. What is left is the gate
-   line settling, with a time constant near 0.45 us, from the release
-   13 cycles before ``done``: ``done_settled`` stays in the pending list.
+   left). The dump cascode turned off at the hand-over and left the dump and
+   the unselected drains floating; at the fast corner the off units' leakage
+   (1.15 nA a unit at ff, 85 C) pulled them from 0.21 V to vss over a
+   microsecond, and the drain wiring (7 fF between neighbouring drain
+   tracks) drew that edge out of the selected cells' drains (+4.5 nA in the
+   one-unit cell 300 ns after the hand-over). The dump is now pulled to vss
+   when its cascode turns off, so that edge is over in nanoseconds, nine
+   cycles before ``done``. Tried and dropped: thick-oxide steering switches
+   (no change, and 20 mV across them at slow); the dump cascode kept on in
+   hold with four units on the dump, which settled the dump within 200 ns
+   (+0.08%, -0.09% and +0.17% at the three corners) but passed the off
+   units' leakage in hold and took ``hold_current`` to 3.13 uA at fast; its
+   gate moved to the booster's output in hold (+0.30% at slow in the
+   calibration); a line switch widened to 0.33 um against the middle nodes'
+   wiring, which with the pull-down left slow at -0.33%.
 
 Whole-circuit benches three times slower on the drawn array
    Magic's extraction of the array holds 682 devices, every unit and the

@@ -87,7 +87,7 @@ proc turned {box} {
 # the unit's poly contact covers 80% of its gate, so it ends 1 um short of the drain contact
 set unit_pins [device unit 0.5 10 80]
 foreach pin {d s g} {set unit_$pin [turned [dict get $unit_pins $pin]]}
-foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.33 0.13 100 switch_narrow 0.15 0.13 100 \
+foreach {name w l polycov} {switch_wide 0.5 0.13 100 switch_mid 0.23 0.13 100 switch_narrow 0.15 0.13 100 \
                             cascode 2 0.5 100 boost_diode 5.3 2.5 50 boost_switch 4 0.13 100 pull_down 1 0.13 100} {
     set pins($name) [device $name $w $l $polycov]
 }
