@@ -27,7 +27,7 @@ Cout iout 0 1p
 Xbias vdd 0 pwr boost cal vgate vcas icmp_a icmp_b bias_loop bias_loop bias_gen
 Xdiode_a icmp_a icmp_a 0 0 sg13_lv_nmos w=2u l=2u
 Xdiode_b icmp_b icmp_b 0 0 sg13_lv_nmos w=2u l=2u
-Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b high xseg_b_0 high xseg_b_1
+Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d dump boost pwr_b high xseg_b_0 high xseg_b_1
 + high xseg_b_2 high xseg_b_3 high xseg_b_4 high xseg_b_5 high xseg_b_6 high xseg_b_7 high xseg_b_8
 + high xseg_b_9 high xseg_b_10 high xseg_b_11 high xseg_b_12 high xseg_b_13 high xseg_b_14 low
 + xseg_b_15 low xseg_b_16 low xseg_b_17 low xseg_b_18 low xseg_b_19 low xseg_b_20 low xseg_b_21 low
@@ -39,7 +39,7 @@ Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b high xs
 + xgseg_b_19 line xgseg_b_20 line xgseg_b_21 line xgseg_b_22 line xgseg_b_23 line xgseg_b_24 line
 + xgseg_b_25 line xgseg_b_26 line xgseg_b_27 line xgseg_b_28 line xgseg_b_29 line xgseg_b_30 high
 + xgbin_b_0 line xgbin_b_1 line xgbin_b_2 high xgrnd_b dac_array
-Xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b dump loop loop high
+Xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d dump loop loop high
 + xseg_b_0 high xseg_b_1 high xseg_b_2 high xseg_b_3 high xseg_b_4 high xseg_b_5 high xseg_b_6 high
 + xseg_b_7 high xseg_b_8 high xseg_b_9 high xseg_b_10 high xseg_b_11 high xseg_b_12 high xseg_b_13
 + high xseg_b_14 low xseg_b_15 low xseg_b_16 low xseg_b_17 low xseg_b_18 low xseg_b_19 low

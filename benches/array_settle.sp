@@ -35,7 +35,7 @@ xmla icmp_a icmp_a 0 0 sg13_lv_nmos w=2u l=2u
 xmlb icmp_b icmp_b 0 0 sg13_lv_nmos w=2u l=2u
 
 * array, its loop joined as in scout_bias, output current read at its pin
-xarray vdd 0 vgate sum iout_pin ramp_dac gate_a gate_b vcas dump boost pwr_b code_on xseg_b_0 code_on
+xarray vdd 0 vgate sum iout_pin ramp_dac gate_a gate_b gate_d dump boost pwr_b code_on xseg_b_0 code_on
 + xseg_b_1 code_on xseg_b_2 code_on xseg_b_3 code_on xseg_b_4 code_on xseg_b_5 code_on xseg_b_6
 + code_on xseg_b_7 code_on xseg_b_8 code_on xseg_b_9 code_on xseg_b_10 code_on xseg_b_11 code_on
 + xseg_b_12 code_on xseg_b_13 code_on xseg_b_14 segment xseg_b_15 code_off xseg_b_16 code_off
@@ -50,7 +50,7 @@ xarray vdd 0 vgate sum iout_pin ramp_dac gate_a gate_b vcas dump boost pwr_b cod
 + code_off xgseg_b_23 code_off xgseg_b_24 code_off xgseg_b_25 code_off xgseg_b_26 code_off
 + xgseg_b_27 code_off xgseg_b_28 code_off xgseg_b_29 code_off xgseg_b_30 code_off xgbin_b_0
 + code_off xgbin_b_1 code_off xgbin_b_2 rnd xgrnd_b dac_array
-xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b dump array_loop
+xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d dump array_loop
 + array_loop code_on xseg_b_0 code_on xseg_b_1 code_on xseg_b_2 code_on xseg_b_3 code_on xseg_b_4
 + code_on xseg_b_5 code_on xseg_b_6 code_on xseg_b_7 code_on xseg_b_8 code_on xseg_b_9 code_on
 + xseg_b_10 code_on xseg_b_11 code_on xseg_b_12 code_on xseg_b_13 code_on xseg_b_14 segment

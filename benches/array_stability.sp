@@ -33,7 +33,7 @@ xmla icmp_a icmp_a 0 0 sg13_lv_nmos w=2u l=2u
 xmlb icmp_b icmp_b 0 0 sg13_lv_nmos w=2u l=2u
 
 * the two ports that the level above joins, opened by a 0 V source and a current injection
-xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b code_low xseg_b_0 code_low
+xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d dump boost pwr_b code_low xseg_b_0 code_low
 + xseg_b_1 code_low xseg_b_2 code_low xseg_b_3 code_low xseg_b_4 code_low xseg_b_5 code_low
 + xseg_b_6 code_low xseg_b_7 code_high xseg_b_8 code_high xseg_b_9 code_high xseg_b_10 code_high
 + xseg_b_11 code_high xseg_b_12 code_high xseg_b_13 code_high xseg_b_14 code_high xseg_b_15
@@ -49,7 +49,7 @@ xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b code_lo
 + xgseg_b_23 gate_high xgseg_b_24 gate_high xgseg_b_25 gate_high xgseg_b_26 gate_high xgseg_b_27
 + gate_high xgseg_b_28 gate_high xgseg_b_29 gate_high xgseg_b_30 gate_high xgbin_b_0 gate_high
 + xgbin_b_1 gate_high xgbin_b_2 rnd xgrnd_b dac_array
-xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b dump booster_out
+xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d dump booster_out
 + cascode_drive code_low xseg_b_0 code_low xseg_b_1 code_low xseg_b_2 code_low xseg_b_3 code_low
 + xseg_b_4 code_low xseg_b_5 code_low xseg_b_6 code_low xseg_b_7 code_high xseg_b_8 code_high
 + xseg_b_9 code_high xseg_b_10 code_high xseg_b_11 code_high xseg_b_12 code_high xseg_b_13

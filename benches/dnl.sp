@@ -59,7 +59,7 @@ Xbias vdd 0 pwr boost cal vgate vcas icmp_a icmp_b bias_loop bias_loop bias_gen
 * step of the staircase as it is.
 XMpedestal sum vgate 0 0 sg13_lv_nmos w=0.5u l=10u m=32  ; 0.5 uA
 
-Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1 seg_2
+Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d dump boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1 seg_2
 + seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5 seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8 seg_9 seg_b_9
 + seg_10 seg_b_10 seg_11 seg_b_11 seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14 seg_15 seg_b_15 seg_16
 + seg_b_16 seg_17 seg_b_17 seg_18 seg_b_18 seg_19 seg_b_19 seg_20 seg_b_20 seg_21 seg_b_21 seg_22 seg_b_22
@@ -71,7 +71,7 @@ Xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b seg_0 s
 + gseg_b_18 gates_on gseg_b_19 gates_on gseg_b_20 gates_on gseg_b_21 gates_on gseg_b_22 gates_on gseg_b_23
 + gates_on gseg_b_24 gates_on gseg_b_25 gates_on gseg_b_26 gates_on gseg_b_27 gates_on gseg_b_28 gates_on
 + gseg_b_29 gates_on gseg_b_30 gates_on gbin_b_0 gates_on gbin_b_1 gates_on gbin_b_2 gates_on grnd_b dac_array
-Xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b dump array_loop array_loop seg_0
+Xcontrol vdd 0 vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d dump array_loop array_loop seg_0
 + seg_b_0 seg_1 seg_b_1 seg_2 seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5 seg_6 seg_b_6 seg_7 seg_b_7
 + seg_8 seg_b_8 seg_9 seg_b_9 seg_10 seg_b_10 seg_11 seg_b_11 seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14
 + seg_15 seg_b_15 seg_16 seg_b_16 seg_17 seg_b_17 seg_18 seg_b_18 seg_19 seg_b_19 seg_20 seg_b_20 seg_21

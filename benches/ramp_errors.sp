@@ -31,7 +31,7 @@ Vlow low 0 0
 
 * blocks: the array at code 0 leaves only its cascode b on ramp_dac
 Xbias vdd 0 pwr low cal vgate vcas icmp_a icmp_b loop loop bias_gen
-xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump low pwr_b low xseg_b_0 low xseg_b_1 low
+xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b gate_d dump low pwr_b low xseg_b_0 low xseg_b_1 low
 + xseg_b_2 low xseg_b_3 low xseg_b_4 low xseg_b_5 low xseg_b_6 low xseg_b_7 low xseg_b_8 low
 + xseg_b_9 low xseg_b_10 low xseg_b_11 low xseg_b_12 low xseg_b_13 low xseg_b_14 low xseg_b_15 low
 + xseg_b_16 low xseg_b_17 low xseg_b_18 low xseg_b_19 low xseg_b_20 low xseg_b_21 low xseg_b_22 low
@@ -43,7 +43,7 @@ xarray vdd 0 vgate sum iout ramp_dac gate_a gate_b vcas dump low pwr_b low xseg_
 + xgseg_b_21 cal xgseg_b_22 cal xgseg_b_23 cal xgseg_b_24 cal xgseg_b_25 cal xgseg_b_26 cal
 + xgseg_b_27 cal xgseg_b_28 cal xgseg_b_29 cal xgseg_b_30 cal xgbin_b_0 cal xgbin_b_1 cal xgbin_b_2
 + cal xgrnd_b dac_array
-xcontrol vdd 0 vgate vcas sum pwr pwr_b low cal cal gate_a gate_b dump array_loop array_loop low
+xcontrol vdd 0 vgate vcas sum pwr pwr_b low cal cal gate_a gate_b gate_d dump array_loop array_loop low
 + xseg_b_0 low xseg_b_1 low xseg_b_2 low xseg_b_3 low xseg_b_4 low xseg_b_5 low xseg_b_6 low
 + xseg_b_7 low xseg_b_8 low xseg_b_9 low xseg_b_10 low xseg_b_11 low xseg_b_12 low xseg_b_13 low
 + xseg_b_14 low xseg_b_15 low xseg_b_16 low xseg_b_17 low xseg_b_18 low xseg_b_19 low xseg_b_20 low

@@ -6,7 +6,7 @@ XMgn gate_off gate_on vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMgp gate_off gate_on vdd vdd sg13_lv_pmos w=0.15u l=2u  ; slow rise: the pull-down and guard wait until the gate switches are off, else they draw charge off the line through them
 .ends dac_driver
 
-.subckt dac_control vdd vss vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b dump booster_out cascode_drive
+.subckt dac_control vdd vss vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d dump booster_out cascode_drive
 + seg_0 seg_b_0 seg_1 seg_b_1 seg_2 seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5
 + seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8 seg_9 seg_b_9 seg_10 seg_b_10 seg_11 seg_b_11
 + seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14 seg_15 seg_b_15 seg_16 seg_b_16 seg_17 seg_b_17

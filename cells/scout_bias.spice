@@ -8,7 +8,7 @@
 
 * analog blocks
 Xbias vdd vss pwr boost cal vgate vcas icmp_a icmp_b bias_loop bias_loop bias_gen
-Xarray vdd vss vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1
+Xarray vdd vss vgate sum iout ramp_dac gate_a gate_b gate_d dump boost pwr_b seg_0 seg_b_0 seg_1 seg_b_1
 + seg_2 seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5 seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8
 + seg_9 seg_b_9 seg_10 seg_b_10 seg_11 seg_b_11 seg_12 seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14
 + seg_15 seg_b_15 seg_16 seg_b_16 seg_17 seg_b_17 seg_18 seg_b_18 seg_19 seg_b_19 seg_20 seg_b_20
@@ -21,7 +21,7 @@ Xarray vdd vss vgate sum iout ramp_dac gate_a gate_b vcas dump boost pwr_b seg_0
 + gseg_b_21 gseg_22 gseg_b_22 gseg_23 gseg_b_23 gseg_24 gseg_b_24 gseg_25 gseg_b_25 gseg_26
 + gseg_b_26 gseg_27 gseg_b_27 gseg_28 gseg_b_28 gseg_29 gseg_b_29 gseg_30 gseg_b_30 gbin_0 gbin_b_0
 + gbin_1 gbin_b_1 gbin_2 gbin_b_2 grnd grnd_b dac_array
-Xcontrol vdd vss vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b dump array_loop
+Xcontrol vdd vss vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_d dump array_loop
 + array_loop seg_0 seg_b_0 seg_1 seg_b_1 seg_2 seg_b_2 seg_3 seg_b_3 seg_4 seg_b_4 seg_5 seg_b_5
 + seg_6 seg_b_6 seg_7 seg_b_7 seg_8 seg_b_8 seg_9 seg_b_9 seg_10 seg_b_10 seg_11 seg_b_11 seg_12
 + seg_b_12 seg_13 seg_b_13 seg_14 seg_b_14 seg_15 seg_b_15 seg_16 seg_b_16 seg_17 seg_b_17 seg_18

@@ -620,7 +620,14 @@ Output at done 0.3 to 0.8% high on the drawn array (fourth attempt)
    units' leakage in hold and took ``hold_current`` to 3.13 uA at fast; its
    gate moved to the booster's output in hold (+0.30% at slow in the
    calibration); a line switch widened to 0.33 um against the middle nodes'
-   wiring, which with the pull-down left slow at -0.33%.
+   wiring, which with the pull-down left slow at -0.33%. With the pull-down
+   and the 0.23 um line switch the output at ``done`` stands +0.08% (typ),
+   -0.06% (slow) and +0.10% (fast) from its value 3 us later (calibrate), the
+   hold current at fast is 2.86 uA (power), and ``array_handover``, which
+   reads 300 ns after the dump turns off rather than the 450 ns to ``done``,
+   gives +0.00%, -0.24% and +0.12%: the dump's fall moves the gate line at
+   slow, and that row stays in the pending list. Development runs with the
+   drawn array extracted.
 
 Whole-circuit benches three times slower on the drawn array
    Magic's extraction of the array holds 682 devices, every unit and the
