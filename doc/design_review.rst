@@ -112,23 +112,26 @@ the column says it is pending; pending items stand in ``signoff/pending``.
        thick-oxide hold-off device; cascode B's gate is let down at a unit's
        current so that the booster takes over smoothly; the comparator bias
        tap is isolated from the mirror gate; ``done`` waits 14 cycles.
+       On the drawn array the dump is pulled to vss when its cascode turns
+       off, so the unselected drains do not sink slowly by leakage at 85 C.
        Every whole-circuit bench reads the output from ``done``.
      - Rows ``function_typ``, ``function_corners``, ``accuracy``, ``supply``
-       read at ``done``; rows ``done_settled`` (output at ``done`` against
-       3 us later) and ``handover_settle`` (``array_handover``), both
-       pending: 0.1 to 0.7% remain with the drawn array.
+       read at ``done``; row ``done_settled`` (output at ``done`` against
+       3 us later); row ``handover_settle`` (``array_handover``, 300 ns after
+       the dump turns off), pending at slow.
    * - L2
      - A ``recal`` 2.5 us after ``done``: the boost drove the running
        core's mirror gate near vdd, the core fell into its zero-current state
        and the edge-kicked start-up never acted again (code 255 with ``fail``
        at typ).
      - high
-     - Open. A start-up latch that re-armed the kick and a boost joined to
-       the mirror gate only in boost fixed ``recal``, but left the gate line
-       up to 6.4% high after the boost under mismatch and broke the first
-       search step; it was withdrawn (design notes, Bias generator).
+     - A search that starts while ``pwr`` is high first holds ``pwr`` low
+       for four cycles, so ``recal`` starts from power-down as the first
+       search does. (A start-up latch tried first broke the first search
+       step under mismatch and was withdrawn; design notes, Bias generator.)
      - Rows ``recal`` and ``recal_fail`` at every corner (whole circuit,
-       read at the second ``done``), pending.
+       read at the second ``done``); the logic's smoke bench checks the
+       drop before every search from a running circuit.
    * - L3
      - The logic's 325 kit cells leaked 2.12 uA at the fast corner, so the
        hold current came to about 4.1 uA.
