@@ -670,26 +670,20 @@ Supply row at 1.41% at slow
 Crossing runs
 -------------
 
-A second crossing run was started on 2026-12-21 after the hand-over, logic
-and layout changes (``make crossings`` with the new rows ``recal``,
-``vref_stuck``, ``array_handover`` and the clock range), on
-commit c9c6e4a, whose bias generator was then withdrawn, and it was stopped
-to leave the machine to the sign-off. What it finished, with the drawn array
-extracted: ``vref_stuck`` set ``fail`` at all three crossings; the
-calibration ended at +1.22% (fast_low), +1.41% (fast_passive_slow) and
--0.47% (slow_passive_fast), with done at 8.43 to 9.23 us and the output at
-done 0.27 to 0.77% above its value 3 us later; start-up took 1.27 to
-1.63 us and the phase margin was 69.5 to 72.9 degrees. The clock-range rows,
-``recal`` and the block benches did not run, and none of it was repeated on
-the restored bias generator. The table below is from the first crossing run.
-
 ``make crossings`` runs each block's shortest bench once, outside CI, at the
 crossings of the ranges that the locked corners leave out: fast_low (ff,
 1.08 V, 85 C, best-case passives), slow_passive_fast (ss, 1.08 V, -20 C,
 best-case passives) and fast_passive_slow (ff, 1.32 V, 85 C, worst-case
-passives). The slow and cold crossing is the locked slow corner. Figures are
-from the schematic, worst of the three, on 2026-12-20; no mismatch was run at
-the crossings.
+passives). The slow and cold crossing is the locked slow corner. The rows
+named ``clock_range_*`` run the calibration at 17.5 MHz, the low end of the
+clock range; every other bench runs at 20 MHz, its high end. No mismatch was
+run at the crossings.
+
+The table is from the run of 2026-12-21 on the design after the ``recal``,
+powered-down and hand-over changes (``make crossings``, 26 minutes on the
+machine's 8 cores, the drawn array extracted, worst of the three
+crossings). Earlier runs, on 2026-12-20 and on commit c9c6e4a, are
+superseded.
 
 .. list-table::
    :header-rows: 1
@@ -698,49 +692,72 @@ the crossings.
      - Limit
      - Worst
      - Where
-   * - Calibrated output error
+   * - Calibrated output error at done
      - within 3%
-     - +0.48%
-     - fast_passive_slow
-   * - Enable to done
+     - +2.43%
+     - slow_passive_fast
+   * - Same, after ``recal`` from a running circuit
+     - within 3%
+     - +2.43%, ``fail`` low
+     - slow_passive_fast
+   * - Same, at 17.5 MHz
+     - within 3%
+     - +2.42%
+     - slow_passive_fast
+   * - Enable to done, at 20 and 17.5 MHz
      - 10 us
-     - 8.53 us
+     - 9.23 us, 9.99 us
+     - fast_passive_slow
+   * - Output at done against 3 us later
+     - within 0.1%
+     - +0.20% (missed; +0.05% to +0.20% over the three)
+     - fast_passive_slow
+   * - Array output 300 ns after the dump turns off
+     - within 0.2%
+     - +0.14%, -0.12%
+     - fast_passive_slow, slow_passive_fast
+   * - Output shift over the supply range
+     - 1.5%
+     - 1.08%
      - fast_passive_slow
    * - Output error 2 us after wake-up
      - 3%
-     - 0.25%
+     - 0.31%
      - fast_passive_slow
-   * - Bias generator start-up
-     - 2 us
-     - 1.58 us
+   * - ``fail`` with ``iref`` open, with ``vref`` at the supply
+     - 1
+     - 1, 1
+     - all
+   * - Bias generator start-up, phase margin
+     - 2 us, 60 deg
+     - 1.58 us, 72.4 deg
+     - fast_passive_slow, fast_low
+   * - Bias generator powered down
+     - 10 nA
+     - 6.46 nA
      - fast_passive_slow
-   * - Bias generator phase margin
-     - 60 deg
-     - 72.8 deg
-     - fast_low
    * - Ramp capacitance ratio, reset residue, leakage
      - 0.2%, 0.1%, 0.1%
-     - -0.14%, -0.021%, +0.018%
+     - -0.15%, -0.021%, +0.019%
      - slow_passive_fast, fast_passive_slow
-   * - Comparator delay, bias 40% low
-     - 40 ns
-     - 13.8 ns
-     - slow_passive_fast
+   * - Comparator delay, bias 40% low; slope; load; off current
+     - 40 ns; 2 ns; 30 fF; 10 nA
+     - 13.8 ns; 0.96 ns; 28.9 fF; 9.2 nA
+     - slow_passive_fast, fast_passive_slow
    * - Output regulation loop margin and settling
      - 60 deg, 200 ns
-     - 79.8 deg, 89 ns
-     - fast_low, fast_passive_slow
+     - 62.3 deg, 128 ns
+     - slow_passive_fast, fast_passive_slow
    * - Arbiter grants the first request, never both
      - pass
      - pass
      - all
-   * - Bias generator powered down
-     - 10 nA
-     - 12.4 nA (missed, as at the fast corner)
-     - fast_passive_slow
 
-The rows held at the typical corner alone (comparator on-current, bias
-generator hold current) exceed their typical-corner budgets at the fast
+The calibration's error grows to +2.4% at slow_passive_fast, within 3% but
+well outside the 1.5% stretch, and 17.5 MHz leaves 10 ns of the 10 us to
+``done`` at fast_passive_slow, so the stated clock range has no margin at its
+low end. The rows held at the typical corner alone (comparator on-current,
+bias generator hold current) exceed their typical-corner budgets at the fast
 crossings by design, since the bias follows the corners: 10.0 uA and
 0.49 uA.
 
