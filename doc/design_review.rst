@@ -175,7 +175,9 @@ the column says it is pending; pending items stand in ``signoff/pending``.
      - The clock range is stated from the cycle counts, about 17.5 to
        20 MHz (design notes, Logic), and calibration needs the clock
        uninterrupted; a stopped clock is not detected.
-     - A crossing row at 17.5 MHz (``make crossings``), not run yet.
+     - Crossing rows ``clock_range_error`` and ``clock_range_time`` at
+       17.5 MHz (``make crossings``, design notes): +2.42% and 9.99 us at
+       worst.
    * - P1
      - A check on the first grant fails good parts: a DAC ramp legally
        crosses at 0.24 us on a trial of 1.5 times the target.
