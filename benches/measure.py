@@ -1,5 +1,4 @@
 """Figures computed from the raw measures that the decks print into run.log."""
-import bisect
 import math
 import os
 import re
@@ -93,34 +92,9 @@ def recal(values, target):
             **readout(values, "supply_end")}
 
 
-def window_mean(times, values, start, end):
-    """Mean of a piecewise-linear waveform over [start, end], which the samples must cover."""
-    if start < times[0] or end > times[-1] or end <= start:
-        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the waveform")
-    grid = [start] + [time for time in times if start < time < end] + [end]
-    levels = [interpolate(times, values, time) for time in grid]
-    area = sum((later - earlier) * (low + high) / 2
-               for earlier, later, low, high in zip(grid, grid[1:], levels, levels[1:]))
-    return area / (end - start)
-
-
-def interpolate(times, values, time):
-    index = bisect.bisect_left(times, time)
-    if index < len(times) and times[index] == time:
-        return values[index]
-    earlier, later = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (time - earlier) / (later - earlier)
-
-
-def code_levels(times, values, start, period, codes):
-    """The output at each step of a staircase that holds a code for one period from start, read over
-    the last 35% of the period but the final 5%, after the array and its loop have settled."""
-    return [window_mean(times, values, start + (code + 0.6) * period, start + (code + 0.95) * period)
-            for code in range(codes)]
-
-
 def linearity(currents):
-    """DNL and INL in LSB, end-point LSB; the largest magnitudes, unsigned."""
+    """DNL and INL in LSB, end-point LSB; the largest magnitudes, unsigned, with the code at which each
+    occurs (for DNL, the code that the step reaches)."""
     if len(currents) < 3:
         raise MeasureError("fewer than three codes")
     lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
@@ -128,18 +102,55 @@ def linearity(currents):
         raise MeasureError("output does not rise with the code")
     dnl = [(high - low) / lsb - 1 for low, high in zip(currents, currents[1:])]
     inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
-    return {"dnl_lsb": max(map(abs, dnl)), "inl_lsb": max(map(abs, inl)), "lsb_na": lsb * 1e9}
+    dnl_step = max(range(len(dnl)), key=lambda step: abs(dnl[step]))
+    inl_code = max(range(len(inl)), key=lambda code: abs(inl[code]))
+    return {"dnl_lsb": abs(dnl[dnl_step]), "inl_lsb": abs(inl[inl_code]), "lsb_na": lsb * 1e9,
+            "dnl_code": dnl_step + 1, "inl_code": inl_code}
 
 
-def dnl(values, wave):
-    start, period, first = (number(values, name) for name in ("code_start", "code_period", "code_first"))
-    if period <= 0 or start < 0:
-        raise MeasureError("code_period must be positive and code_start not negative")
-    if first not in (0, 255):
-        raise MeasureError(f"code_first = {first}: the staircase must start at code 0 or 255")
-    times, current = table(wave, ["time", "i(vsense)"])
-    levels = code_levels(times, current, start, period, 256)
-    return linearity(levels if first == 0 else levels[::-1])
+UNIT_AMPS = 4e-6 / 255
+REPLICA_UNITS = 48
+CODES = 256
+
+
+def by_code(sweep):
+    """Rows of a DC sweep that visits every code once, at the whole steps of its visit index from 0, in
+    code order; the steps between visits and before visit 0 only lead Newton there and are not read."""
+    columns = ["v-sweep", "v(code)", "i(vsense)", "v(vgate)", "i(vline)"]
+    rows = [row for row in zip(*table(sweep, columns)) if row[0] > -0.5 and abs(row[0] - round(row[0])) < 1e-6]
+    if [round(row[0]) for row in rows] != list(range(CODES)):
+        raise MeasureError(f"the sweep's whole visits are not exactly 0 to {CODES - 1}")
+    if any(abs(row[1] - round(row[1])) > 1e-3 for row in rows):
+        raise MeasureError("a visit's code is not a whole number")
+    rows.sort(key=lambda row: row[1])
+    if [round(row[1]) for row in rows] != list(range(CODES)):
+        raise MeasureError(f"the visits do not cover the codes 0 to {CODES - 1} once each")
+    return rows
+
+
+def running_line(rows):
+    """Unit current from the line's current into the 48-unit replica at code 0 and 255, and the line's
+    spread over all codes. The bias generator's zero-current state is a DC solution too and leaves the
+    unit current near zero; a line that moved with the code would put its drift into the steps, and a
+    point that ngspice took from its transient fallback still carries the loop's capacitor currents."""
+    for code in (0, CODES - 1):
+        unit = rows[code][4] / REPLICA_UNITS
+        if not 0.5 < unit / UNIT_AMPS < 2:
+            raise MeasureError(f"unit current {unit * 1e9:.4g} nA at code {code}: the gate line is not running")
+    currents = [row[4] for row in rows]
+    if max(currents) - min(currents) > 1e-3 * max(currents):
+        raise MeasureError("the line current moved with the code: a point is not a DC solution")
+    line = [row[3] for row in rows]
+    spread = max(line) - min(line)
+    if spread > 1e-4:
+        raise MeasureError(f"gate line spread of {spread * 1e3:.3g} mV over the codes")
+    return {"unit_na": rows[0][4] / REPLICA_UNITS * 1e9, "line_v": line[0], "line_spread_uv": spread * 1e6}
+
+
+def dnl(values, sweep):
+    """Linearity of the output current, each code a DC solution."""
+    rows = by_code(sweep)
+    return {**linearity([row[2] for row in rows]), **running_line(rows)}
 
 
 def wakeup(values):
@@ -469,7 +480,7 @@ def logic_cosim(values):
             "powered": level(values, "pwr_end", supply)}
 
 
-DATA = {"dnl": "dnl_wave.txt", "startup": "startup_wave.txt", "stability": "stability_loop.txt",
+DATA = {"dnl": "dnl_codes.txt", "startup": "startup_wave.txt", "stability": "stability_loop.txt",
         "array_settle": "array_settle_wave.txt"}
 
 

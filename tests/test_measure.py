@@ -59,86 +59,119 @@ def test_calibrate_missing_or_garbled_fails():
         measure.figures("calibrate", log(i_low=2e-6, i_late=2e-6, i_high=2e-6, t_en=1e-6, t_done=0.5e-6))
 
 
-PERIOD = 200e-9
-START = 2e-6
+UNIT = 10e-9
+LINE = 48 * 4e-6 / 255
 
 
-def staircase(steps, glitch=0.0, down=False):
-    """A dnl_wave.txt of 256 codes: steps[k] is the step into code k + 1 in LSB (1.0 elsewhere), with a
-    settling glitch of the given size at the start of every code, which the window must skip."""
+def gray_code(visit):
+    """The code at a whole visit: the segment count in steps of 8, the binary bits in reflected Gray order."""
+    return visit // 8 * 8 + (visit ^ visit >> 1) % 8
+
+
+def sweep(steps, line=(LINE, LINE), line_volts=(0.25, 0.25), skip=(), repeat=None, between=3e-6):
+    """A dnl_codes.txt: steps[k] is the step into code k in units (1.0 elsewhere); the line current and
+    voltage are given at code 0 and 255 and interpolated between. Rows between whole visits and before
+    visit 0 carry a wild current that the measure must not read."""
     levels, current = [], 0.0
     for code in range(256):
         if code:
-            current += steps.get(code, 1.0) * 10e-9
+            current += steps.get(code, 1.0) * UNIT
         levels.append(current)
-    # nothing settled before the staircase starts
-    rows = ["time i(vsense)", "0 0", f"{START - 1e-9:.6e} 5e-6"]
-    for code, level in enumerate(levels[::-1] if down else levels):
-        start = START + code * PERIOD
-        rows.append(f"{start + 1e-9:.6e} {level + glitch:.9e}")
-        rows.append(f"{start + 0.5 * PERIOD:.6e} {level:.9e}")
-        rows.append(f"{start + PERIOD:.6e} {level:.9e}")
+    rows = ["v-sweep v(code) i(vsense) v(vgate) i(vline)", f"-1 -8 {between} 0.1 1e-12"]
+    for visit in range(256):
+        if visit in skip:
+            continue
+        code = repeat if visit == 255 and repeat is not None else gray_code(visit)
+        volts = line_volts[0] + (line_volts[1] - line_volts[0]) * code / 255
+        amps = line[0] + (line[1] - line[0]) * code / 255
+        rows.append(f"{visit} {code} {levels[code]:.12e} {volts:.9f} {amps:.6e}")
+        if visit < 255:
+            rows.append(f"{visit + 0.5} {code + 0.5} {between} 0.1 1e-12")
     return "\n".join(rows) + "\n"
 
 
-def dnl_of(wave, period=PERIOD, start=START, first=0):
-    values = log(code_start=start, code_period=period, code_first=first)
-    return measure.figures("dnl", values, {"dnl_wave.txt": wave}.__getitem__)
+def dnl_of(data):
+    return measure.figures("dnl", "", {"dnl_codes.txt": data}.__getitem__)
 
 
 def test_dnl_known_answer():
-    # end-point LSB is (255 + 0.5) / 255 of a step, so the wide step is 1.5 / 1.00196 - 1 LSB
-    result = dnl_of(staircase({100: 1.5}))
-    assert result["dnl_lsb"] == pytest.approx(1.5 / (255.5 / 255) - 1, rel=1e-4)
-    assert result["lsb_na"] == pytest.approx(10 * 255.5 / 255, rel=1e-4)
+    # end-point LSB is (255 + 0.5) / 255 of a unit, so the wide step is 1.5 / 1.00196 - 1 LSB
+    result = dnl_of(sweep({100: 1.5}))
+    assert result["dnl_lsb"] == pytest.approx(1.5 / (255.5 / 255) - 1, rel=1e-6)
+    assert result["dnl_code"] == 100
+    assert result["lsb_na"] == pytest.approx(10 * 255.5 / 255, rel=1e-6)
+    assert result["inl_lsb"] == pytest.approx(100.5 * 255 / 255.5 - 100, rel=1e-6)
+    assert result["inl_code"] == 100
 
 
-def test_dnl_catches_a_step_in_either_direction():
-    narrow = dnl_of(staircase({128: 0.2}))["dnl_lsb"]
-    wide = dnl_of(staircase({128: 1.8}))["dnl_lsb"]
-    assert narrow == pytest.approx(1 - 0.2 / (254.2 / 255), rel=1e-4)
-    assert wide == pytest.approx(1.8 / (255.8 / 255) - 1, rel=1e-4)
+def test_dnl_narrow_step():
+    result = dnl_of(sweep({128: 0.2}))
+    assert result["dnl_lsb"] == pytest.approx(1 - 0.2 / (254.2 / 255), rel=1e-6)
+    assert result["dnl_code"] == 128
 
 
-def test_dnl_window_skips_the_settling_at_each_code():
-    assert dnl_of(staircase({}, glitch=50e-9))["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+@pytest.mark.parametrize("steps, code", [({50: 1.6, 200: 0.3}, 200), ({50: 0.3, 200: 1.6}, 50),
+                                         ({50: 1.75, 200: 0.3}, 50), ({50: 0.3, 200: 1.75}, 200)])
+def test_dnl_picks_the_worst_step_in_both_orders(steps, code):
+    lsb = (255 + sum(step - 1 for step in steps.values())) / 255
+    result = dnl_of(sweep(steps))
+    assert result["dnl_code"] == code
+    assert result["dnl_lsb"] == pytest.approx(abs(steps[code] / lsb - 1), rel=1e-6)
 
 
-def test_dnl_staircase_down():
-    assert dnl_of(staircase({100: 1.5}, down=True), first=255)["dnl_lsb"] == pytest.approx(1.5 / (255.5 / 255) - 1, rel=1e-4)
-    # read in the wrong direction, the staircase falls and must fail
+def test_dnl_reads_only_whole_visits_from_zero():
+    assert dnl_of(sweep({}, between=1.0))["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dnl_missing_repeated_or_broken_codes_fail():
     with pytest.raises(measure.MeasureError):
-        dnl_of(staircase({}, down=True), first=0)
+        dnl_of(sweep({}, skip=(77,)))
     with pytest.raises(measure.MeasureError):
-        dnl_of(staircase({}), first=128)
-
-
-def test_dnl_reads_after_the_start():
-    assert dnl_of(staircase({}), start=0)["dnl_lsb"] > 1
-
-
-def test_dnl_wrong_period_or_short_wave_fails():
+        dnl_of(sweep({}, repeat=3))
     with pytest.raises(measure.MeasureError):
-        dnl_of(staircase({}), period=400e-9)
-    short = "\n".join(staircase({}).split("\n")[:400])
-    with pytest.raises(measure.MeasureError):
-        dnl_of(short)
+        dnl_of(sweep({}).replace("\n5 7 ", "\n5 7.2 "))
 
 
 def test_dnl_falling_output_fails():
     with pytest.raises(measure.MeasureError):
-        dnl_of(staircase({code: -1.0 for code in range(1, 256)}))
+        dnl_of(sweep({code: -1.0 for code in range(1, 256)}))
+
+
+def test_dnl_line_figures():
+    result = dnl_of(sweep({}, line=(48 * 12e-9, 48 * 12e-9), line_volts=(0.27, 0.27002)))
+    assert result["unit_na"] == pytest.approx(12.0, rel=1e-6)
+    assert result["line_v"] == pytest.approx(0.27)
+    assert result["line_spread_uv"] == pytest.approx(20, rel=1e-3)
+
+
+@pytest.mark.parametrize("line", [(1e-12, LINE), (LINE, 1e-12), (LINE, 0), (2.1 * LINE, 2.1 * LINE),
+                                  (0.45 * LINE, 0.45 * LINE), (-LINE, -LINE), (LINE, 1.01 * LINE),
+                                  (1.01 * LINE, LINE)])
+def test_dnl_line_not_running_fails(line):
+    with pytest.raises(measure.MeasureError):
+        dnl_of(sweep({}, line=line))
+
+
+@pytest.mark.parametrize("volts", [(0.25, 0.2502), (0.2502, 0.25)])
+def test_dnl_line_that_moves_with_the_code_fails(volts):
+    with pytest.raises(measure.MeasureError):
+        dnl_of(sweep({}, line_volts=volts))
 
 
 def test_dnl_garbled_or_missing_input_fails():
     with pytest.raises(measure.MeasureError):
-        dnl_of(staircase({}).replace("i(vsense)", "i(vout)"))
+        dnl_of(sweep({}).replace("i(vsense)", "i(vout)"))
     with pytest.raises(measure.MeasureError):
-        dnl_of(staircase({}) + "1.0e-4 abc\n")
+        dnl_of(sweep({}) + "255.5 abc 1e-6 0.25 1e-6\n")
+    rows = sweep({}).split("\n")
+    row = next(k for k, text in enumerate(rows) if text.startswith("200 "))
+    rows[row] = " ".join(rows[row].split()[:2] + ["nan"] + rows[row].split()[3:])
     with pytest.raises(measure.MeasureError):
-        measure.figures("dnl", log(), {"dnl_wave.txt": staircase({})}.__getitem__)
+        dnl_of("\n".join(rows))
     with pytest.raises(measure.MeasureError):
-        measure.figures("dnl", log(code_start=START, code_period=PERIOD, code_first=0))
+        dnl_of("")
+    with pytest.raises(measure.MeasureError):
+        measure.figures("dnl", "")
 
 
 def test_wakeup_known_answer():
