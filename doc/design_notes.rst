@@ -694,7 +694,8 @@ the slow and fast samples and the runs without mismatch.
 ``array_dnl`` feeds the gate line from a pmos mirror of a 0.75 uA bench
 source, drives the dump cascode from a copy of the bias generator's vcas
 branch and cascode A from a copy of the booster, holds every unit gate on the
-line as in a calibration, and steps the code from 255 to 0, 200 ns a code. A
+line as in a calibration, and for the figures above stepped the code from 255
+to 0, 200 ns a code (it has since become a DC sweep, see DNL as a DC sweep). A
 pedestal of 32 unit copies on the summing node keeps cascode A above 0.5 uA,
 so that the lowest codes settle within their step. It adds a constant to
 every code and leaves each step as it is. The row's mismatch samples run at
@@ -766,3 +767,105 @@ bench gave 0.54 LSB, at code 1, from the low-code settling above, against
 0.05 LSB on the schematic, and ``calibrate`` gave ``done`` 8.53 us after
 ``en`` with 1.982 uA (-0.9%) at ``done``. Its later windows fall after the
 end of that deck's run, so its other figures were not measured.
+
+DNL as a DC sweep
+-----------------
+
+``dnl`` and ``array_dnl`` solve every code as a DC operating point. A ``dc``
+sweep of a visit index from -1 to 255 in quarter steps reaches each code
+once, each point starting from the last, and ``measure.py`` reads the whole
+visits from 0 and sorts them by code. The codes are visited so that exactly
+one steering pair changes from one code to the next: the binary bits run in
+reflected Gray order within each segment count, and a segment is added after
+every eighth visit. The pedestal, the loads, every unit gate on the line and
+the dump cascode are as in the transient benches. DNL is a static figure,
+and the transient staircase of 200 ns a code took 3.5 to 4.5 minutes a run
+here and about 8 in CI, and added the gate line's settling to every step.
+
+The bench drives both lines of each steering pair. In ``dnl`` the control's
+steering drivers are held, because a driver's output is a rail in every DC
+state and the drivers' trip points stopped Newton between codes, as did
+pairs that changed together in binary order. Every failed point costs a new
+operating point from scratch, which took minutes, and which ngspice may end
+in its transient fallback. The lines of a pair cross 0.4 V above the sum
+node. Crossing at half the supply left a cell with both switches off and its
+drain on leakage at the slow corner, and a pair that made before it broke
+shorted the dump to the sum near code 255, where the dump carries half a
+unit. Newton failed in both.
+
+The core's zero-current state is a DC solution too. ``dnl`` starts Newton
+from the running state's node voltages at the locked corner of its supply,
+as the array loop benches do, and allows it 1,000 iterations for the first
+point (about 340 at slow). ``measure.py`` fails a run whose unit current, the
+line's current into the 48-unit replica, lies outside half to twice 15.7 nA
+at code 0 or 255, whose gate line moves by more than 0.1 mV over the codes,
+or whose line current moves by more than 0.1%. A first point that ngspice
+reached through its transient fallback still carried the bias loop's
+capacitor currents: at slow sample 1 the line current read 0.80 uA at code 0
+and 0.68 uA from the next point on. The sweep therefore holds code 0 for one
+visit before it is read.
+
+Development runs of the former transient benches against the DC sweeps,
+from ``signoff sim`` with ``--samples 0`` at typ and ``--samples 6`` at slow;
+the transient decks at slow sample 6 ran on the same models, seed and
+netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, run
+     - Transient, worst step
+     - DC sweep, worst step
+   * - ``dnl``, typ, no mismatch
+     - 0.112 LSB at code 255
+     - 0.0008 LSB
+   * - ``dnl``, slow sample 6
+     - 0.997 LSB at code 184
+     - 0.869 LSB at code 184
+   * - ``array_dnl``, typ, no mismatch
+     - 0.121 LSB at code 255
+     - 0.0008 LSB
+   * - ``array_dnl``, slow sample 6
+     - 0.605 LSB at code 104
+     - 0.542 LSB at code 104
+
+The LSB agrees within 0.02% and every step within 0.13 LSB. The differences
+are the transient benches' own. Each steering step kicks the gate line by
+tens of microvolts, and the line recovers over microseconds: at slow sample
+6 the transient line sat 18 uV below its DC value at code 184 and 2 uV above
+at 183, which put 1.3 nA on the output. The transient steps that add a
+segment read 0.06 to 0.09 LSB lower on average (0.13 at most, growing with
+the code), and code 255, read first and 2 us after power-up, read 0.11 to
+0.12 LSB high. The other slow samples of ``dnl`` read 0.23 to 0.62 LSB, and
+those of ``array_dnl`` 0.34 to 0.53 LSB. Runs of one sample along different
+paths agree within 0.004 LSB.
+
+Slow sample 6 of ``dnl``, 0.997 LSB in CI, is a mismatch step with the
+transient error on top. Code 184 adds segment 22 and drops the 4-2-1 units:
+segment 22 carries 7.47 LSB, the lowest of the 31 (their sigma is 0.21 LSB),
+and the binary units together 7.34 LSB, so the step is 0.13 LSB and its DNL
+-0.87 LSB. The transient bench read it 0.13 LSB lower. The DC figure meets
+0.9 LSB with 0.03 LSB to spare.
+
+The extraction holds capacitance only, so the DC figure of the drawn array
+sees the layout through its extracted devices alone, and the wiring's
+coupling and settling stay with ``array_settle`` and the hand-over rows.
+
+Run times of single runs on this machine while other work ran:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transient
+     - DC sweep
+   * - ``dnl``
+     - 225 s typ, 260 s slow sample 6
+     - 55 s typ and fast, 62 to 100 s slow samples 1 to 6
+   * - ``array_dnl``
+     - 206 s typ, 233 s slow sample 6
+     - 65 s typ, 79 to 86 s slow samples 1 to 6
+
+A point whose Newton iterations fail is solved again from scratch by gmin
+stepping. At slow this happened in one of six ``dnl`` runs, which took
+100 s, and in four of six ``array_dnl`` runs.
