@@ -31,6 +31,7 @@ Cout iout 0 1p
 .nodeset v(vgate)={0.199-0.07*corner_index} v(vcas)={0.558-0.102*corner_index}
 .nodeset v(xcontrol.reg_ref)={0.766+0.175*corner_index} v(sum)={0.228-0.072*corner_index}
 
+* bias generator, its line current metered
 Xbias vdd 0 pwr boost cal line_feed vcas icmp_a icmp_b bias_loop bias_loop bias_gen
 Vline line_feed vgate 0
 
