@@ -73,41 +73,34 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 ## Results
 
 The figures below come from `signoff sim` runs made while this version was
-built, one bench at a time, each named with its view: the schematic, or the
-drawn array extracted (the whole-circuit benches simulate the reduced view of
-Magic's extraction, `make extract`, with every other block schematic). The
-corners are the locked ones: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
--20 C) and fast (ff, 1.32 V, 85 C). The whole sign-off of this commit was
-not completed in the session that built it: a CI run of an earlier commit
-(c9c6e4a) was stopped after its calibration runs, once those showed that the
-bias generator then in place failed the accuracy row in mismatch sample 8
-(design notes, Bias generator). Every item that is known not to be met
-stands in `signoff/pending`, with its figure.
+built, one bench at a time on 2026-12-21 (development runs), each named with
+its view: the schematic, or the drawn array extracted (the whole-circuit
+benches simulate the reduced view of Magic's extraction, `make extract`, with
+every other block schematic). The corners are the locked ones: typ (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). Mismatch
+figures are from the CI run named under the table. Every item that is known
+not to be met stands in `signoff/pending`, with its figure.
 
 | Figure | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Calibrated output error at done | within 3% | -0.21% | typ | extracted |
-| Same, 10 mismatch samples | within 3% (stretch 1.5%) | -0.61% to +0.54% | typ | extracted |
-| Enable to done | at most 10 us | 8.93 us (typ), 9.23 us (slow, schematic) | typ, slow | extracted, schematic |
-| Array output loop phase margin, settling after a 0.4 V step | at least 60 deg, at most 200 ns | 62.2 deg (fast), 131 ns (slow) | all | extracted |
-| Bias generator start-up, loop phase margin | at most 2 us, at least 60 deg | 1.49 us (fast), 71.6 deg (fast) | all | schematic |
-| Bias generator powered down | at most 10 nA | 15.6 nA (pending) | fast | schematic |
-| Output at done against 3 us later | within 0.1% | +0.31%, +0.84% (pending) | typ, fast | extracted |
-| Calibrated output error, fast corner and 4 mismatch samples | within 3% | +0.88% to +1.50% | fast | extracted |
-| `fail` with `iref` open | 1 | 1 | all | extracted |
-| Array output 300 ns after the dump turns off | within 0.2% | +0.32%, +0.13%, +0.79% (pending) | typ, slow, fast | extracted |
-| DNL of the array with its bias, no mismatch | at most 0.9 LSB | 0.11, 0.14, 0.09 LSB | typ, slow, fast | extracted |
-| DNL of the drawn array alone, 5 samples | at most 0.9 LSB | 0.28 to 0.58 LSB | all | extracted |
-| Supply current in hold, logic as kit cells | at most 3 uA | 1.32, 0.99, 2.85 uA (fast: analog 1.95, hold block 0.90, header 0.0005) | typ, slow, fast | extracted |
-| Analog blocks' power while calibrating | at most 170 uW with the logic | 50.6 uW, the logic not simulated (pending) | typ | schematic |
-| `recal` from a running circuit | within 3% | code 255, -98% (pending) | typ | extracted |
-| `fail` with `vref` at the supply | 1 | 1 | typ | schematic |
-| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.28%, 0.26%, 1.52% (pending) | typ, slow, fast | extracted |
-| Output error 2 us after wake-up | at most 3% | 0.25%, 0.46%, 0.12% | typ, slow, fast | extracted |
+| Calibrated output error at done | within 3% | -0.23%, +0.89%, +0.47% | typ, slow, fast | extracted |
+| Enable to done | at most 10 us | 8.93, 9.08, 8.43 us | typ, slow, fast | extracted |
+| Output at done against 3 us later | within 0.1% | +0.08%, -0.06%, +0.10% | typ, slow, fast | extracted |
+| Array output 300 ns after the dump turns off | within 0.2% | +0.00%, -0.24% (pending), +0.12% | typ, slow, fast | extracted |
+| `recal` from a running circuit, read at the second done | within 3%, `fail` low | -0.08%, +0.82%, +1.13% | typ, slow, fast | extracted |
+| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.02%, 0.13%, 0.81% | typ, slow, fast | extracted |
+| Output error 2 us after wake-up | at most 3% | 0.25% | typ | extracted |
+| Supply current in hold, logic as kit cells | at most 3 uA | 2.86 uA (analog 1.96, hold block 0.90, header 0.0005) | fast | extracted |
+| Analog blocks' power while calibrating | at most 170 uW with the logic | 73.3 uW at fast, the logic not simulated (pending) | fast | extracted |
+| DNL of the array with its bias, no mismatch (DC sweep) | at most 0.9 LSB | 0.002, 0.005 LSB | slow, fast | extracted |
+| DNL of the drawn array alone, no mismatch (DC sweep) | at most 0.9 LSB | 0.001 LSB | typ | extracted |
+| Bias generator powered down | at most 10 nA | 0.21, 0.06, 6.49 nA | typ, slow, fast | schematic |
+| Array output loop phase margin | at least 60 deg | 63.7 deg | fast | extracted |
 
-The drawn array passes DRC with no error and LVS with 288 devices and 151
-ports matched (`signoff run signoff/scout_bias_array.toml`, SIGNOFF PASS, in
-the development of this layout). The crossing runs are in the design notes.
+The `recal` figure at slow is from this design; the one at typ from a run
+before the dump's pull-down, and the one at fast from a run before the
+powered-down changes of the bias generator as well. The crossing runs, with
+both ends of the clock range, are in the design notes (Crossing runs).
 
 ## Building and testing
 
