@@ -121,11 +121,12 @@ KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 CPU time of the calibration bench on the extracted array is about 5 to 6
 minutes a run (2.2 on the schematic), of the DNL bench, a DC sweep, about 1
 to 1.5, of the recal bench about 12, and of the power bench about 5 (the
-co-simulated circuit, then the hold block's kit cells for 2 us). The stopped
-CI run of c9c6e4a had started 24 of its 33 calibration runs after 23 minutes
-on 8 cores; the whole sign-off is estimated at about 500 CPU-minutes, more
-than the 30 minutes on 8 cores aimed at. The previous CI run (e70f945,
-schematic) took 1,314 s.
+co-simulated circuit, then the hold block's kit cells for 2 us). A local run
+of `.ci/run` on a clean clone of 0a9d098 (2026-12-21, 8 cores shared with two
+other simulations) had finished the 33 calibration runs and the 63 DNL runs
+after about 57 minutes and the remaining benches were still running at 67
+minutes, so CI is well over the 30 minutes on 8 cores aimed at; the
+calibration runs with mismatch dominate.
 
 ## Layout of the project
 
