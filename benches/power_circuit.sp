@@ -18,7 +18,13 @@ Xdut vdd 0 iout iref vref clk rst_n en recal done fail code_0 code_1 code_2 code
 .control
 option num_threads=1
 save v(en) v(done) v(fail) v(vdd) i(vsupply) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
+save v(rst_n) v(recal) v(xdut.gnt_ref) v(xdut.gnt_dac) v(xdut.req_ref)
 tran 10n 12u uic
+
+* the logic's inputs, for its switching activity through the same sequence
+set wr_singlescale
+set wr_vecnames
+wrdata logic_inputs.txt v(rst_n) v(en) v(recal) v(xdut.gnt_ref) v(xdut.gnt_dac) v(xdut.req_ref)
 
 * calibrating from the enable edge to done, hold from 1 us after done for 1 us, clock running
 meas tran t_en when v(en)=$&half rise=1

@@ -429,6 +429,51 @@ Power deck far beyond its time
      - under 1 pA
      - 0.8 nA
 
+Calibration power of the logic as transistors (open)
+   Four attempts at the logic's power through a calibration, typ,
+   development runs of 2026-12-21. The deck of the first three held the
+   logic alone as kit-cell transistors (both blocks and the header, 4,170
+   transistors), drove ``clk``, ``rst_n`` and ``en`` as the whole-circuit
+   benches do with the grants held low, and was not kept.
+
+   1. Model cards. Each kit transistor is a subcircuit with its own PSP
+      model card, 4,170 cards in all; the device models take 23 to 40 ms a
+      Newton iteration, 5 to 9 us a device. One card for each device type
+      ran 1.7 times faster, but the kit's cards depend on each device's
+      width, length and finger count, so it is not the kit's model and was
+      dropped.
+   2. Larger steps. With the whole-circuit decks' 10 ns step limit the run
+      stops with 'timestep too small' at the internal node of the hold
+      block's tie-high cell when the header turns the sequencer on: at
+      203 ns with ``reltol`` 1e-3, at 275 ns with 1e-4. With 0.1 ns steps
+      forced through the turn-on by a dummy source's corners it passes at
+      1e-4 and then runs at 18 CPU-minutes a simulated microsecond, close
+      to three hours a calibration; at 1e-3 it stops at the same node 6 ns
+      after the forced steps end.
+   3. A window. The same deck, at 1e-4 with the forced steps through the
+      turn-on, ran to 1.175 us in 30 CPU-minutes before it stopped with
+      'timestep too small' at a node of the hold block's decoder. From
+      0.4 us, two cycles after the turn-on, to 1.175 us, in the sequencer's
+      power-up count with the clock running, the logic drew 28.1 uA
+      (28.4 uA to 0.8 us, 27.8 uA after), 33.7 uW; before ``en`` it drew
+      4.1 uA. With the analog blocks' 50.6 uW the calibration power would
+      be about 84 uW if the search's cycles drew as the power-up's do,
+      against 170 uW. The search's own cycles were not simulated.
+   4. The kit's Liberty. The gate-level netlist in Icarus, driven through
+      the same window, read by sta against the kit's typical Liberty
+      (1.2 V, 25 C), gives 71.7 uW, 2.1 times the transistors' 33.7 uW;
+      nine tenths of it is the flops' internal power, which the Liberty
+      puts at 10 to 35 fJ a clock edge. Through a whole calibration, with
+      the inputs that the co-simulated circuit gave the logic, it gives
+      74.1 uW, 3% above the power-up window, and 124.7 uW with the analog
+      blocks. The power bench now runs this at typ and prints
+      ``logic_cal_liberty_uw`` and ``cal_power_liberty_uw``
+      (``tb/logic_activity_tb.sv``, ``benches/logic_power.tcl``).
+
+   The row's own figure, with the logic as transistors through the whole
+   calibration, therefore stays pending; the Liberty figure stands beside it
+   and reads about twice the transistors in the one window both ran.
+
 Array and whole circuit
 -----------------------
 
@@ -642,6 +687,25 @@ Whole-circuit benches three times slower on the drawn array
    the last digit as Magic's full netlist (-0.41275% at done, +0.33619%
    settling) in 5.3 minutes under load. A segment's units then share one
    mismatch draw, as they do in the schematic.
+
+Sign-off over its 30 minutes (open)
+   The CI run of 5f2b673 took 57 minutes on 8 cores and a local run of the
+   same commit CI_LOCAL_TEXT. Each corner holds 11 calibrations (10 with
+   mismatch), 21 DNL sweeps and six more whole-circuit runs of 12 to 22.5 us;
+   the whole-circuit runs alone come to about 750 simulated microseconds. A
+   calibration on the drawn array at typ took 3.3 CPU-minutes alone and 3.5
+   with seven in parallel: 8,960 time points and 26,100 Newton iterations for
+   14.2 us, 5 ms of device models an iteration. Beside it the schematic array
+   took 8,930 points and 2.5 minutes against 2.9, so the extraction costs
+   about 15%. About 28
+   of the 31 time points of a 50 ns clock cycle follow the clock source:
+   after each of its four corners ngspice cuts the step to a tenth of the
+   1 ns edge. A clock given to the co-simulation as a digital source
+   (``d_source``) cut the points to 3,640 and the run time by half, with the
+   same code and output, but the Icarus bridge reported six time reversals a
+   run: it cannot take back a step that ngspice rejects after a digital
+   event, so an input may reach the logic late. It was not adopted, and CI
+   stays over its 30 minutes.
 
 Reference and supply
 --------------------

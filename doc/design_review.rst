@@ -149,8 +149,11 @@ the column says it is pending; pending items stand in ``signoff/pending``.
        bench (P5).
      - Row ``hold_current`` in CI; CPU times in the README. Row
        ``cal_power`` stays pending: both logic blocks as kit cells run about
-       17 CPU-minutes a simulated microsecond, so the logic is simulated as
-       kit cells in hold only.
+       18 CPU-minutes a simulated microsecond and stop with 'timestep too
+       small' at kit-cell nodes, so the logic is simulated as kit cells in
+       hold, and through a calibration only in a window of the power-up
+       (28.1 uA at typ; design notes, Calibration power of the logic as
+       transistors).
    * - L5
      - ``vref`` at vdd: the search ended at code 47, -61%, with ``fail``
        low.

@@ -13,7 +13,8 @@ LOGIC_PORTS   := vdd vss clk rst_n en recal gnt_ref gnt_dac req_ref \
 
 .PHONY: logic logic-smoke
 
-logic: $(LOGIC_BUILD)/scout_bias_logic.vvp $(LOGIC_BUILD)/scout_bias_logic_gates.spice build/cells/arbiter.spice
+logic: $(LOGIC_BUILD)/scout_bias_logic.vvp $(LOGIC_BUILD)/scout_bias_logic_gates.spice \
+       $(LOGIC_BUILD)/scout_bias_logic_gates.v build/cells/arbiter.spice
 
 # co-simulation view for d_cosim; Icarus says sorry for the timing checks in the kit's models
 $(LOGIC_BUILD)/scout_bias_logic.vvp: $(LOGIC_RTL) rtl/scout_bias_logic_cosim.sv
@@ -26,8 +27,9 @@ $(LOGIC_BUILD)/kit_cells.v: rtl/kit_spice.py
 	mkdir -p $(@D)
 	python3 rtl/kit_spice.py stubs $(LOGIC_STDCELL) $@
 
-# gate-level view: the hold block on vdd, the sequencer on vdd_seq, joined by the header
-$(LOGIC_BUILD)/scout_bias_logic_gates.spice: $(LOGIC_RTL) rtl/synth_logic.tcl rtl/kit_spice.py $(LOGIC_BUILD)/kit_cells.v
+# gate-level view: the hold block on vdd, the sequencer on vdd_seq, joined by the header; and the
+# same netlist in verilog, for the power bench's switching record
+$(LOGIC_BUILD)/scout_bias_logic_gates.spice $(LOGIC_BUILD)/scout_bias_logic_gates.v &: $(LOGIC_RTL) rtl/synth_logic.tcl rtl/kit_spice.py $(LOGIC_BUILD)/kit_cells.v
 	LOGIC_BUILD=$(LOGIC_BUILD) TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth_logic.log -c rtl/synth_logic.tcl > /dev/null
 	python3 rtl/kit_spice.py logic $(LOGIC_STDCELL) $(LOGIC_BUILD)/scout_bias_logic_gates.yosys.sp $@ \
 	    $(LOGIC_PORTS) > $(LOGIC_BUILD)/scout_bias_logic_gates.count

@@ -24,3 +24,6 @@ tee -o $build/scout_bias_logic_gates.stat stat -liberty $liberty
 check -assert
 setattr -mod -unset top scout_bias_logic
 write_spice -big_endian $build/scout_bias_logic_gates.yosys.sp
+
+# verilog of the same netlist, for the logic's switching activity
+write_verilog -noattr $build/scout_bias_logic_gates.v

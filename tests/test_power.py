@@ -77,3 +77,68 @@ def test_main_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert power.main() == 2
+
+
+def inputs_record(rows):
+    header = "time " + " ".join(vector for _, vector in power.LOGIC_INPUTS)
+    return "\n".join([header] + [" ".join(f"{value:g}" for value in row) for row in rows]) + "\n"
+
+
+def test_input_events_interpolated_crossings_both_edges():
+    # rst_n rises through 0.6 V halfway through its step, gnt_ref rises and falls
+    rows = [[0.0, 0.0, 0, 0, 0.0, 0, 0],
+            [100e-9, 0.0, 0, 0, 0.0, 0, 0],
+            [104e-9, 1.2, 0, 0, 0.0, 0, 0],
+            [300e-9, 1.2, 0, 0, 0.0, 0, 0],
+            [302e-9, 1.2, 0, 0, 1.2, 0, 0],
+            [500e-9, 1.2, 0, 0, 1.2, 0, 0],
+            [510e-9, 1.2, 0, 0, 0.0, 0, 0]]
+    lines = power.input_events(inputs_record(rows), 1.2).splitlines()
+    assert lines == ["102.0000 rst_n 1", "301.0000 gnt_ref 1", "505.0000 gnt_ref 0"]
+
+
+def test_input_events_high_at_start_and_order():
+    rows = [[0.0, 0.0, 0, 0, 0, 0, 1.2],
+            [10e-9, 0.0, 0, 0, 0, 1.2, 1.2],
+            [20e-9, 0.0, 0, 0, 0, 1.2, 0.0]]
+    lines = power.input_events(inputs_record(rows), 1.2).splitlines()
+    assert lines == ["0.0000 req_ref 1", "5.0000 gnt_dac 1", "15.0000 req_ref 0"]
+    # a lower supply moves the threshold: 0.3 V of 0.6 V is crossed at the same point
+    half = [[row[0]] + [value / 2 for value in row[1:]] for row in rows]
+    assert power.input_events(inputs_record(half), 0.6).splitlines() == lines
+
+
+def test_input_events_garbled_or_missing_fails():
+    rows = [[0.0, 0, 0, 0, 0, 0, 0], [1e-9, 1.2, 0, 0, 0, 0, 0]]
+    text = inputs_record(rows)
+    with pytest.raises(measure.MeasureError):
+        power.input_events(text.replace("v(xdut.gnt_dac)", "v(gnt_dac)"), 1.2)
+    with pytest.raises(measure.MeasureError):
+        power.input_events(text.replace("1.2", "x"), 1.2)
+    with pytest.raises(measure.MeasureError):
+        power.input_events("", 1.2)
+
+
+REPORT = """Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           6.441321e-05 9.437347e-07 3.103971e-08 6.538798e-05  88.2%
+Clock                3.460726e-07 5.022508e-06 2.101008e-10 5.368790e-06   7.2%
+------------------------------------------------------------------------
+Total                6.642911e-05 7.623886e-06 7.779554e-08 7.413080e-05 100.0%
+"""
+
+
+def test_report_total_reads_the_total_column():
+    assert power.report_total(REPORT) == pytest.approx(7.413080e-05)
+
+
+def test_report_total_missing_garbled_or_zero_fails():
+    with pytest.raises(measure.MeasureError):
+        power.report_total(REPORT.replace("Total  ", "Sum    "))
+    with pytest.raises(measure.MeasureError):
+        power.report_total(REPORT.replace("7.413080e-05", "n/a"))
+    with pytest.raises(measure.MeasureError):
+        power.report_total(REPORT.replace("7.413080e-05", "0.0"))
+    with pytest.raises(measure.MeasureError):
+        power.report_total(REPORT + REPORT.splitlines()[-1] + "\n")

@@ -104,7 +104,7 @@ both ends of the clock range, are in the design notes (Crossing runs).
 
 ## Building and testing
 
-The project needs ngspice 45, Icarus Verilog, yosys, Magic, Netgen,
+The project needs ngspice 45, Icarus Verilog, yosys, OpenSTA (`sta`), Magic, Netgen,
 KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
