@@ -689,9 +689,12 @@ Whole-circuit benches three times slower on the drawn array
    mismatch draw, as they do in the schematic.
 
 Sign-off over its 30 minutes (open)
-   The CI run of 5f2b673 took 57 minutes on 8 cores and a local run of the
-   same commit CI_LOCAL_TEXT. Each corner holds 11 calibrations (10 with
-   mismatch), 21 DNL sweeps and six more whole-circuit runs of 12 to 22.5 us;
+   The CI run of 5f2b673 took 57 minutes on 8 cores, and a local run of the
+   same commit on a clean clone 47 minutes: 340 CPU-minutes of runs, of
+   which 136 for the 33 calibrations, 93 for the 60 DNL sweeps (slow sample
+   8 alone 22 minutes, through ngspice's fallbacks at many codes) and 80 for
+   the other whole-circuit runs. Each corner holds 11 calibrations (10 with
+   mismatch), 20 DNL sweeps and six more whole-circuit runs of 12 to 22.5 us;
    the whole-circuit runs alone come to about 750 simulated microseconds. A
    calibration on the drawn array at typ took 3.3 CPU-minutes alone and 3.5
    with seven in parallel: 8,960 time points and 26,100 Newton iterations for
@@ -705,7 +708,10 @@ Sign-off over its 30 minutes (open)
    same code and output, but the Icarus bridge reported six time reversals a
    run: it cannot take back a step that ngspice rejects after a digital
    event, so an input may reach the logic late. It was not adopted, and CI
-   stays over its 30 minutes.
+   stays over its 30 minutes. A higher iteration limit for each DC point
+   (``itl2`` of 400) did not shorten DNL slow sample 8: it met fewer
+   fallbacks but was still running after 22 minutes, beside the CI run, and
+   was stopped.
 
 Reference and supply
 --------------------

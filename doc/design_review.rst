@@ -216,9 +216,10 @@ the column says it is pending; pending items stand in ``signoff/pending``.
        then the hold block's kit cells driven into hold with the code that
        run calibrated to, and the header off. The logic through a whole
        calibration as kit cells takes about three hours a corner and is not
-       run.
-     - Row ``hold_current``; ``cal_power`` pending; CPU times in the
-       README.
+       run; at typ the bench reads the gate-level netlist's switching
+       through the same calibration against the kit's Liberty.
+     - Row ``hold_current``; ``cal_power`` pending, with
+       ``cal_power_liberty_uw`` beside it; CPU times in the README.
 
 Not shown as faults and left to the design: headroom of the bias generator's
 amplifier at 1.08 V, and of the comparator input at 0.68 V (removed by

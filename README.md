@@ -72,35 +72,48 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 
 ## Results
 
-The figures below come from `signoff sim` runs made while this version was
-built, one bench at a time on 2026-12-21 (development runs), each named with
-its view: the schematic, or the drawn array extracted (the whole-circuit
-benches simulate the reduced view of Magic's extraction, `make extract`, with
-every other block schematic). The corners are the locked ones: typ (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). Mismatch
-figures are from the CI run named under the table. Every item that is known
-not to be met stands in `signoff/pending`, with its figure.
+The figures below are from a local run of `.ci/run` on a clean clone of
+commit 8fc5acd (2026-12-21, 8 cores), read from `build/signoff/*/spec/values.csv`.
+The view column says what was simulated: "extracted" where the bench holds
+the drawn array (the reduced view of Magic's extraction, `make extract`, with
+every other block schematic), "schematic" for the block benches. The corners
+are the locked ones: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and
+fast (ff, 1.32 V, 85 C). Three figures are given in corner order. Every item
+that is not met or not built stands in `signoff/pending`, with its figure.
 
-| Figure | Limit | Result | Where | View |
-|---|---|---|---|---|
-| Calibrated output error at done | within 3% | -0.23%, +0.89%, +0.47% | typ, slow, fast | extracted |
-| Enable to done | at most 10 us | 8.93, 9.08, 8.43 us | typ, slow, fast | extracted |
-| Output at done against 3 us later | within 0.1% | +0.08%, -0.06%, +0.10% | typ, slow, fast | extracted |
-| Array output 300 ns after the dump turns off | within 0.2% | +0.00%, -0.24% (pending), +0.12% | typ, slow, fast | extracted |
-| `recal` from a running circuit, read at the second done | within 3%, `fail` low | -0.08%, +0.82%, +1.13% | typ, slow, fast | extracted |
-| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.02%, 0.13%, 0.81% | typ, slow, fast | extracted |
-| Output error 2 us after wake-up | at most 3% | 0.25% | typ | extracted |
-| Supply current in hold, logic as kit cells | at most 3 uA | 2.86 uA (analog 1.96, hold block 0.90, header 0.0005) | fast | extracted |
-| Analog blocks' power while calibrating | at most 170 uW with the logic | 73.3 uW at fast, the logic not simulated (pending) | fast | extracted |
-| DNL of the array with its bias, no mismatch (DC sweep) | at most 0.9 LSB | 0.002, 0.005 LSB | slow, fast | extracted |
-| DNL of the drawn array alone, no mismatch (DC sweep) | at most 0.9 LSB | 0.001 LSB | typ | extracted |
-| Bias generator powered down | at most 10 nA | 0.21, 0.06, 6.49 nA | typ, slow, fast | schematic |
-| Array output loop phase margin | at least 60 deg | 63.7 deg | fast | extracted |
+| Figure | Limit | Result | View |
+|---|---|---|---|
+| Calibrated output error at done | within 3% | -0.23%, +0.89%, +0.47% | extracted |
+| Same, 10 mismatch samples a corner | within 3% (stretch 1.5%) | -0.55 to +1.00% (fast sample 8) | extracted |
+| Enable to done | at most 10 us (stretch 5) | 8.93, 9.08, 8.43 us | extracted |
+| Output at done against 3 us later | within 0.1% | +0.08%, -0.06%, +0.10% | extracted |
+| Array output 300 ns after the dump turns off | within 0.2% | +0.00%, -0.24% (pending), +0.12% | extracted |
+| `recal` from a running circuit, read at the second done | within 3%, `fail` low | -0.17%, +0.82%, +0.46%, `fail` low | extracted |
+| `fail` with `iref` open, with `vref` at vdd | 1 | 1 at every corner, both | extracted |
+| Output error 2 us after wake-up | at most 3% | 0.25%, 0.46%, 0.12% | extracted |
+| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.02%, 0.19%, 0.81% | extracted |
+| DNL, 20 mismatch samples a corner, array with its bias | at most 0.9 LSB | 0.18 to 0.68 LSB (slow sample 6) | extracted |
+| DNL of the drawn array alone, 5 mismatch samples at typ | at most 0.9 LSB | 0.29 to 0.46 LSB | extracted |
+| Supply current in hold, logic as kit cells | at most 3 uA | 1.32, 0.99, 2.86 uA | extracted |
+| Power while calibrating | at most 170 uW | not measured with the logic as transistors (pending); at typ the analog blocks 50.6 uW, and with the logic read off the kit Liberty 124.7 uW | extracted |
+| Bias generator start-up | at most 2 us | 1.34, 1.42, 1.48 us | schematic |
+| Bias generator loop phase margin | at least 60 deg | 72.8, 75.2, 71.6 deg | schematic |
+| Bias generator hold current, typ | at most 0.45 uA | 0.36 uA | schematic |
+| Bias generator powered down | at most 10 nA | 0.21, 0.06, 6.49 nA | schematic |
+| Bias line sensitivity | within 4 %/V | -0.66, -1.90, +0.49 %/V | schematic |
+| Array output loop phase margin | at least 60 deg | 63.3, 65.4, 62.1 deg | extracted |
+| Array output settling to 0.1% after a 0.4 V step | at most 200 ns | 116, 132, 117 ns | extracted |
+| Ramp ratio error, with every load | within 0.2% | -0.12%, -0.15%, +0.02% | schematic |
+| Ramp reset and IR residue, ramp leakage | within 0.1% each | at most 0.008%, 0.015% | schematic |
+| Comparator delay at 0.8 V/us, bias 40% low | at most 40 ns | 11.0, 12.6, 8.8 ns; 12.8, 14.5, 10.2 ns | schematic |
+| Comparator on, typ; powered down | at most 10 uA; 10 nA | 8.60 uA; 3.6, 1.0, 9.2 nA | schematic |
+| Comparator offset after auto-zero, sigma of 10 samples | at most 0.3 mV | 0.088, 0.098, 0.124 mV | schematic |
+| Timing path skew, 3 sigma of 10 samples | within 1.08 ns | -0.76 ns at worst | schematic |
+| Arbiter: first of two requests 50 ps apart, never both | granted; never | met at every corner | schematic |
 
-The `recal` figure at slow is from this design; the one at typ from a run
-before the dump's pull-down, and the one at fast from a run before the
-powered-down changes of the bias generator as well. The crossing runs, with
-both ends of the clock range, are in the design notes (Crossing runs).
+The crossing runs, with both ends of the clock range, are in the design
+notes (Crossing runs). The hold current at fast, 2.86 uA, is within the
+specification's 3 uA but above the 2.7 uA that the revised plan aims at.
 
 ## Building and testing
 
@@ -118,24 +131,24 @@ KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 | `make picture` | redraws `doc/dac_array.png` from that layout with KLayout |
 | `make test` | the unit tests of the measures, the logic's Icarus smoke bench, and `signoff run` whole on `signoff/scout_bias.toml` and `signoff/scout_bias_array.toml`, after printing `signoff/pending`; `.ci/run` calls it |
 
-CPU time of the calibration bench on the extracted array is about 5 to 6
-minutes a run (2.2 on the schematic), of the DNL bench, a DC sweep, about 1
-to 1.5, of the recal bench about 12, and of the power bench about 5 (the
-co-simulated circuit, then the hold block's kit cells for 2 us). A local run
-of `.ci/run` on a clean clone of 0a9d098 (2026-12-21, 8 cores shared with two
-other simulations) had finished the 33 calibration runs and the 63 DNL runs
-after about 57 minutes and the remaining benches were still running at 67
-minutes, so CI is well over the 30 minutes on 8 cores aimed at; the
-calibration runs with mismatch dominate.
+Run times in the local `.ci/run` of 8fc5acd (wall time of each run with eight
+in parallel): a calibration on the extracted array about 4 minutes, a DNL
+sweep 0.9 minutes at the median and 24 minutes for slow sample 8, where
+ngspice falls back to gmin and source stepping at many codes (signoff lets
+a run take 30 minutes), `recal` 7, the other whole-circuit benches 3 to 4.5,
+and the power bench 6 (the co-simulated circuit, the hold block's kit cells
+for 2 us, and at typ the gate-level run in Icarus and `sta`). The whole run
+took 49 minutes (2,934 s). The design notes (Sign-off over its 30 minutes)
+say where the time goes; CI is over the 30 minutes on 8 cores aimed at.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file, the arbiter as kit-cell SystemVerilog, and the top level `scout_bias.spice` with its co-simulation wrapper |
-| benches/ | ngspice decks, the shared bench stimulus, and `measure.py`, which turns the decks' raw measures into figures |
+| benches/ | ngspice decks, the shared bench stimulus, `measure.py`, which turns the decks' raw measures into figures, the power bench `power.py` and its `sta` script |
 | rtl/ | the logic, its co-simulation wrapper, the yosys scripts and `logic.mk` |
-| tb/ | the logic's Icarus smoke bench |
+| tb/ | the logic's Icarus smoke bench, and the gate-level bench that records the logic's switching for the power bench |
 | layout/ | the Magic script of the drawn DAC array and the KLayout script of its picture |
 | signoff/ | the configurations (whole circuit, drawn array), the copies of the locked limits and `pending` |
 | doc/ | design review, design notes and the picture of the drawn array |
