@@ -134,8 +134,8 @@ KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 Run times in the local `.ci/run` of 8fc5acd (wall time of each run with eight
 in parallel): a calibration on the extracted array about 4 minutes, a DNL
 sweep 0.9 minutes at the median and 24 minutes for slow sample 8, where
-ngspice falls back to gmin and source stepping at many codes (signoff lets
-a run take 30 minutes), `recal` 7, the other whole-circuit benches 3 to 4.5,
+ngspice falls back to gmin and source stepping at many codes (the DNL bench
+lets a run take 45 minutes, signoff's default is 30), `recal` 7, the other whole-circuit benches 3 to 4.5,
 and the power bench 6 (the co-simulated circuit, the hold block's kit cells
 for 2 us, and at typ the gate-level run in Icarus and `sta`). The whole run
 took 49 minutes (2,934 s). The design notes (Sign-off over its 30 minutes)
