@@ -462,7 +462,7 @@ Calibration power of the logic as transistors (open)
    4. The kit's Liberty. The gate-level netlist in Icarus, driven through
       the same window, read by sta against the kit's typical Liberty
       (1.2 V, 25 C), gives 71.7 uW, 2.1 times the transistors' 33.7 uW;
-      nine tenths of it is the flops' internal power, which the Liberty
+      close to nine tenths of it is the flops' internal power, which the Liberty
       puts at 10 to 35 fJ a clock edge. Through a whole calibration, with
       the inputs that the co-simulated circuit gave the logic, it gives
       74.1 uW, 3% above the power-up window, and 124.7 uW with the analog
