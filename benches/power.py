@@ -138,11 +138,10 @@ def simulate(deck, folder, root, includes):
     """Run one deck of benches/ in the run folder; its log, or an error on any failure."""
     path = Path(folder, deck)
     path.write_text(prepare(Path(root, "benches", deck).read_text(), root, includes))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    Path(folder, deck.replace(".sp", ".log")).write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b|simulation aborted|timestep too small", log, re.M):
-        raise MeasureError(f"{deck} failed, see {deck.replace('.sp', '.log')}")
+    log_name = deck.replace(".sp", ".log")
+    log = run(["ngspice", "-b", str(path)], folder, log_name)
+    if re.search(r"^\s*(Error|error)\b|simulation aborted|timestep too small", log, re.M):
+        raise MeasureError(f"{deck} failed, see {log_name}")
     return log
 
 

@@ -468,7 +468,10 @@ Calibration power of the logic as transistors (open)
       74.1 uW, 3% above the power-up window, and 124.7 uW with the analog
       blocks. The power bench now runs this at typ and prints
       ``logic_cal_liberty_uw`` and ``cal_power_liberty_uw``
-      (``tb/logic_activity_tb.sv``, ``benches/logic_power.tcl``).
+      (``tb/logic_activity_tb.sv``, ``benches/logic_power.tcl``). In the
+      local CI run of 31a074e the gate-level run's record ends with
+      ``done`` high at 9,125.5 ns and code 121 with ``fail`` low, as the
+      co-simulated circuit does at 9,125.8 ns.
 
    The row's own figure, with the logic as transistors through the whole
    calibration, therefore stays pending; the Liberty figure stands beside it
