@@ -7,6 +7,7 @@ export TMPDIR ?= /tmp
 all: logic layout extract
 
 include rtl/logic.mk
+include model/model.mk
 
 # drawn array: Magic from the kit's device generators, then a picture for the notes
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
