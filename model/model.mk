@@ -13,3 +13,20 @@ $(MODEL_BUILD)/model_calibrate.vvp: $(LOGIC_RTL) $(MODEL_SRC) tb/model_calibrate
 	mkdir -p $(@D)
 	iverilog -g2012 -s model_calibrate_tb -o $@ $(LOGIC_CELLS) $^ 2> $(MODEL_BUILD)/model_calibrate.iverilog.log \
 	    || { grep -v sorry: $(MODEL_BUILD)/model_calibrate.iverilog.log; exit 1; }
+
+# the logic's own bench and reset test, for the command bench logic: built and run in the run's
+# folder, so that a planted fault in a copy of rtl/ is what they simulate
+LOGIC_BENCH_OUT ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(MODEL_BUILD)/logic_bench)
+
+logic-bench:
+	mkdir -p $(LOGIC_BENCH_OUT)
+	for top in logic_bench_tb logic_reset_tb; do \
+	    iverilog -g2012 -s $$top -o $(LOGIC_BENCH_OUT)/$$top.vvp $(LOGIC_CELLS) $(LOGIC_RTL) $(MODEL_SRC) \
+	        tb/$$top.sv 2> $(LOGIC_BENCH_OUT)/$$top.iverilog.log \
+	        || { grep -v sorry: $(LOGIC_BENCH_OUT)/$$top.iverilog.log; exit 1; }; \
+	    vvp -n $(LOGIC_BENCH_OUT)/$$top.vvp > $(LOGIC_BENCH_OUT)/$$top.log \
+	        || { tail -n 20 $(LOGIC_BENCH_OUT)/$$top.log; exit 1; }; \
+	    grep '^FAIL\|^UNKNOWN' $(LOGIC_BENCH_OUT)/$$top.log || true; \
+	done
+	sh tb/bench_figures.sh $(LOGIC_BENCH_OUT)/logic_bench_tb.log cases failures
+	sh tb/bench_figures.sh $(LOGIC_BENCH_OUT)/logic_reset_tb.log reset_unknowns
