@@ -5,7 +5,7 @@
 // by the bench's own arithmetic, a comparison of the two ramps' firing times for each trial bit.
 module logic_bench_tb;
 
-  localparam int  Cases  = 31;
+  localparam int  Cases  = 34;
   localparam real Period = 50.0;  // ns
   localparam real Never  = 1.0;   // s
 
@@ -43,6 +43,8 @@ module logic_bench_tb;
       15, 18:  case_params = "tb/logic_params/reference_path_slow.txt";
       16:      case_params = "tb/logic_params/dac_path_slow.txt";
       17:      case_params = "tb/logic_params/ramp_errors.txt";
+      33:      case_params = "tb/logic_params/dac_ramp_large.txt";
+      34:      case_params = "tb/logic_params/unit_large.txt";
       default: case_params = "";
     endcase
   endfunction
@@ -277,14 +279,14 @@ module logic_bench_tb;
           start();
           check_search("vref at vdd", $realtime, 1'b1, 20000.0);
         end
-        // a grant past the timeout, and one just within it; both outside the iref range
+        // a grant past the timeout, and one in the timeout's last cycle (775 ns); both outside the iref range
         23: begin
           iref = 9.0e-6;
           start();
           check_search("grant past the timeout", $realtime, 1'b1, 20000.0);
         end
         24: begin
-          iref = 10.6e-6;
+          iref = 10.1e-6;
           start();
           check_search("grant within the timeout", $realtime, 1'b0, 12000.0);
         end
@@ -395,6 +397,25 @@ module logic_bench_tb;
           iref = 19.6e-6;
           repeat (40) @(posedge clk);
           recal_search("recal after a failed search");
+        end
+        // a reference comparator at 0.16 us, within the 4 cycles that mark a stuck vref
+        32: begin
+          vref = vdd - 0.16;
+          start();
+          check_search("reference at 0.16 us", $realtime, 1'b1, 20000.0);
+        end
+        // searches that end at code 255 and at code 0, every step in time
+        33: begin
+          iref = 30.0e-6;
+          start();
+          check_search("search ending at 255", $realtime, 1'b1, 20000.0);
+          check(code === 8'd255, $sformatf("search ending at 255: code %0d", code));
+        end
+        34: begin
+          iref = 10.0e-6;
+          start();
+          check_search("search ending at 0", $realtime, 1'b1, 20000.0);
+          check(code === 8'd0, $sformatf("search ending at 0: code %0d", code));
         end
         default: check(1'b0, "no such case");
       endcase
