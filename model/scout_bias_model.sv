@@ -241,7 +241,8 @@ module scout_bias_model #(
     return nan;
   endfunction
 
-  // cascode A carries it to iout while outsel; the logic never turns A and B on together
+  // cascode A carries it to iout while outsel, at out_ratio taken at the corner's vout; the logic
+  // never turns A and B on together
   function automatic real into_iout(input real sum);
     if (outsel === 1'b0) return 0.0;
     if (outsel === 1'b1) return out_ratio * sum;
@@ -277,6 +278,7 @@ module scout_bias_model #(
   // samp. After samp falls the comparator fires td0 + tdk / slope after its ramp crosses the sampled
   // vref + vos, and at once (td0) if the ramp is already below it. Its output is held low while samp
   // is high and while cal is low; released without an auto-zero it has no threshold and is unknown.
+  // Its bias is taken as up whenever cal is high, since cal rises with pwr.
   logic ref_out = 1'b0, dac_out = 1'b0;
   bit   ref_zeroed = 1'b0, dac_zeroed = 1'b0;
   real  ref_threshold = 0.0, dac_threshold = 0.0;

@@ -54,7 +54,17 @@ module logic_reset_tb;
     always @(clk) look("clock edge");
     always @(done or fail or code) look("output change");
 
-    // inputs unknown and toggling every 7 ns, reals through odd values too
+    // a real input unknown is NaN
+    function automatic real pick(input real a, input real b, input real c);
+      case ($unsigned($random(seed)) % 4)
+        0: return a;
+        1: return b;
+        2: return c;
+        default: return 0.0 / 0.0;
+      endcase
+    endfunction
+
+    // inputs unknown and toggling every 7 ns
     task automatic scramble(input realtime span, input bit with_reset);
       realtime t_end;
       t_end = $realtime + span;
@@ -64,12 +74,14 @@ module logic_reset_tb;
         en     = level();
         recal  = level();
         if (with_reset) rst_n = level();
-        vref = $unsigned($random(seed)) % 2 ? vdd : vdd - 0.4;
-        iref = ($unsigned($random(seed)) % 3) * 10.0e-6;
+        vdd  = $unsigned($random(seed)) % 2 ? 1.08 : 1.32;
+        vref = pick(vdd, vdd - 0.4, 0.0);
+        iref = pick(0.0, 10.0e-6, 20.0e-6);
       end
     endtask
 
     task automatic settle_inputs(input logic en_level);
+      vdd  = 1.2;
       vref = vdd - 0.4;
       iref = 20.0e-6;
       recal = 1'b0;
@@ -85,7 +97,7 @@ module logic_reset_tb;
       if (done !== 1'b1) begin
         unknowns++;
         $display("UNKNOWN chip %0d: done did not rise within %0.0f ns", k, limit);
-      end
+      end else $display("chip %0d: done at %0.0f ns, code %0d, fail %b", k, $realtime, code, fail);
     endtask
 
     initial begin
