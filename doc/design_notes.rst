@@ -1072,3 +1072,191 @@ Run times of single runs on this machine while other work ran:
 A point whose Newton iterations fail is solved again from scratch by gmin
 stepping. At slow this happened in one of six ``dnl`` runs, which took
 100 s, and in four of six ``array_dnl`` runs.
+
+Real-number model
+-----------------
+
+``model/scout_bias_model.sv`` (module ``scout_bias_model``) is the analog
+part of the IP as its equations, around the logic itself
+(``rtl/scout_bias_logic.sv`` and the kit's cell models), for Icarus. Each
+ramp is held as its voltage at the last event and its slope; when a ramp's
+current changes the model solves when it crosses its comparator's threshold
+and schedules that event, so a calibration takes about 50 ms. Parameters
+come from ``+scout_bias_params=FILE`` (one ``name = value`` a line, SI units;
+a name left out keeps its built-in value, an unknown name or an unread line
+stops the run), and ``+scout_bias_seed=N`` draws the mismatch; the module
+parameters ``PARAMS`` and ``SEED`` stand in for the two plusargs where a
+bench holds several chips. The built-in values are the design's own figures
+until the model bench writes ``model/params_typ.txt``; the comparator's come
+from a development run of ``comparator_delay`` at typ (10.99 ns at
+0.818 V/us, 9.82 ns at 1.178 V/us, so td0 = 7.17 ns and tdk = 3.13 mV).
+
+.. list-table:: Equations
+   :header-rows: 1
+
+   * - Block
+     - Model
+     - Parameters
+   * - Bias generator
+     - array current zero while ``pwr`` is low, its full value from t_bias
+       after ``pwr`` rises (a step; ``boost`` only shortens the rise)
+     - t_bias
+   * - Array
+     - I = i_zero + sum of the cells with steering and gate line both high:
+       segment i_seg = 8 i_unit (1 + sigma_unit / sqrt 8 z), binary cell
+       2^b i_unit (1 + sigma_unit / sqrt 2^b z), rounding cell rnd_ratio
+       i_unit (1 + sigma_unit / sqrt 2 z)
+     - i_unit, i_zero, rnd_ratio, sigma_unit
+   * - Steering
+     - into ``ramp_dac`` while ``rampsel`` and ``cal``; into ``iout`` at
+       out_ratio I while ``outsel``
+     - out_ratio
+   * - Ramps
+     - v = vdd - v_res while ``rst_ramp``, then dv/dt = -(I + i_leak) / C;
+       ``ramp_ref`` takes ref_ratio iref while ``ref_on``
+     - c_ref, c_dac, i_leak_ref, i_leak_dac, v_res_ref, v_res_dac, ref_ratio
+   * - Comparators
+     - threshold vref (as sampled when ``samp`` falls) + vos; fires
+       td0 + tdk / slope after its ramp crosses it, td0 after ``samp`` falls
+       if the ramp is already below; low while ``samp`` or with ``cal`` low;
+       unknown if released without an auto-zero since ``cal`` rose
+     - td0_ref, td0_dac, tdk_ref, tdk_dac, vos_ref, vos_dac, sigma_vos
+   * - Arbiter
+     - grants the first request, never both; ``req_ref`` is the reference
+       comparator's output
+     - none
+   * - Output
+     - iout = I_f + (I_0 - I_f) exp(-(t - t_0) / tau_out) from each change
+       of its target I_f, the hand-over among them
+     - tau_out
+
+An unknown control line gives an unknown comparator output and a NaN
+``iout``, so the reset test sees it at the pins.
+
+The logic's own bench (``tb/logic_bench_tb.sv``) holds one chip a case, 34
+in all, each through its own sequence at once. For every search it works
+out the end from the chip's parameters and drawn cells by its own
+arithmetic: for each trial bit the two comparators' firing times after the
+release, a grant later than 16 cycles as a timeout that clears the bit, a
+reference comparator within 4 cycles as a stuck ``vref``, and an end at 0
+or 255 as a fail. Where the two times of a decision, or a time and a cycle
+edge, lie within 2 ps, both ways are allowed, since the model's events fall
+on the simulator's 1 ps grid; at 20 uA with the built-in values the first
+trial is such a tie (codes 127 and 128). A passing search must also end
+within 10 us of its start (12 us for the slow reference of case 24), take at
+least 5 us (a wake-up takes 2.2), and give ``iout`` within 0.1% of the
+code's current at ``done``.
+
+.. list-table:: Cases of the logic's bench
+   :header-rows: 1
+
+   * - Case
+     - Condition
+     - Expected
+   * - 1 to 5
+     - ``iref`` 18 to 22 uA
+     - the bench's code
+   * - 6 to 13
+     - mismatch seeds 1 to 8, ``iref`` 18.5 to 22 uA
+     - the bench's code
+   * - 14 to 16, 18
+     - both comparators at 40 ns for 0.8 V/us; the reference path or the
+       dac path 20 ns slower (18 with seed 9)
+     - the bench's code
+   * - 17
+     - offsets, residues and leakage of the two ramps apart
+     - the bench's code
+   * - 19, 20
+     - vdd 1.08 and 1.32 V
+     - the bench's code
+   * - 21, 22, 23
+     - ``iref`` missing; ``vref`` at vdd; grants past the timeout
+       (``iref`` 9 uA)
+     - ``fail``
+   * - 24
+     - grants in the timeout's last cycle, 775 ns (``iref`` 10.1 uA)
+     - the bench's code
+   * - 25
+     - ``recal`` after ``done``
+     - a second search, the same code
+   * - 26, 27
+     - ``en`` falls in the first search, or in a ``recal``'s search with a
+       new ``iref``, and rises again
+     - a new search, no kept code
+   * - 28
+     - ``rst_n`` in a search, released with ``en`` high
+     - outputs cleared, a new search
+   * - 29
+     - sleep and wake with a kept code, ``iref`` changed in sleep
+     - ``iout`` off in sleep; no search, the same code within 3 us
+   * - 30, 31
+     - ``en`` after a failed search; ``recal`` after one
+     - a new search
+   * - 32
+     - reference comparator at 0.16 us
+     - ``fail``
+   * - 33, 34
+     - searches that end at 255 and at 0, every step in time
+     - ``fail``
+
+The reset test (``tb/logic_reset_tb.sv``) holds four chips whose inputs,
+``rst_n`` among them, are unknown or toggling every 7 ns before the reset,
+the real ones through NaN and both supply ends: one keeps them toggling into
+``rst_n`` and then calibrates, recalibrates and wakes; one holds ``en`` high
+through the reset; one takes ``rst_n`` in a search and one in hold, with
+``en``, ``recal`` or the clock unknown while it is low. From ``rst_n``
+falling on, every clock edge and output change counts an unknown ``done``,
+``fail`` or ``code``, or a NaN ``iout``, and a chip that does not reach
+``done`` counts too.
+
+``make logic-bench`` (the command bench ``logic``) builds both with iverilog
+and runs them in vvp, and ``tb/bench_figures.sh`` prints ``failures`` and
+``reset_unknowns``, failing on a figure missing, repeated or not a number.
+The planted fault ``tests/faults/logic_timeout_short.patch`` times a step
+out one cycle early; the bench reads ``failures = 2`` with it (case 24,
+``fail`` high and code 0), development run by hand on a patched copy.
+
+.. list-table:: Logic bench (development run, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - ``logic.failures``, 34 cases
+     - 0
+   * - ``logic.reset_unknowns``, 4 chips
+     - 0
+   * - Wall time, build and both runs
+     - about 5 s
+
+String case never matched in Icarus
+   A ``case`` on the parameter's name compared a string with literals of
+   their own widths and stopped vvp with an operand width error. The names
+   are matched by an ``if`` chain.
+
+Cancelled comparator events still fired
+   A comparator event scheduled by ``fork ... join_none`` from an automatic
+   task kept the task's variables shared between its threads in Icarus, so
+   an event that a later change had replaced fired as well. Each wake-up is
+   now a delayed write of a new tag, and the update that it starts acts on
+   the time alone, so a stale one changes nothing.
+
+String parameters of a generate loop empty
+   A ``string`` module parameter given from a constant function or a
+   ternary of strings reached the instance empty or did not elaborate. The
+   bench passes the file name as a packed vector, which Icarus keeps.
+
+Recal after a failed search read the old done
+   The bench waited for ``done`` straight after the ``recal`` pulse, found
+   it still high from the failed search and read a search of 0.04 us. A
+   ``recal`` case now waits ten cycles and checks that ``done`` has fallen
+   first.
+
+Bench blind to the early check and the end codes
+   Trial changes to the sequencer, one at a time on a copy, found no case
+   that failed with the early window shortened to 3 cycles or with either
+   end code no longer failing, and none that failed with the timeout one
+   cycle short, since case 24's grants came at 740 ns. Cases 32 to 34 were
+   added and case 24 moved to 775 ns; each of the four changes now fails
+   one case, as do a swapped keep bit (64 failures), a valid flag kept
+   through a ``recal`` (case 27) and, in the reset test, ``outsel`` left out
+   of the reset (87 unknowns).
