@@ -1257,6 +1257,6 @@ Bench blind to the early check and the end codes
    end code no longer failing, and none that failed with the timeout one
    cycle short, since case 24's grants came at 740 ns. Cases 32 to 34 were
    added and case 24 moved to 775 ns; each of the four changes now fails
-   one case, as do a swapped keep bit (64 failures), a valid flag kept
+   one case, as do a swapped keep bit (66 failures), a valid flag kept
    through a ``recal`` (case 27) and, in the reset test, ``outsel`` left out
-   of the reset (87 unknowns).
+   of the reset (112 unknowns).

@@ -52,7 +52,7 @@ module scout_bias_model #(
   // a string case does not match in Icarus, hence the chain
   function automatic bit set_param(input string name, input real value);
     set_param = 1'b1;
-    if (name == "t_bias")     t_bias     = value;
+    if      (name == "t_bias")     t_bias     = value;
     else if (name == "i_unit")     i_unit     = value;
     else if (name == "i_zero")     i_zero     = value;
     else if (name == "rnd_ratio")  rnd_ratio  = value;
