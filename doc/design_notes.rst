@@ -1209,6 +1209,10 @@ falling on, every clock edge and output change counts an unknown ``done``,
 ``fail`` or ``code``, or a NaN ``iout``, and a chip that does not reach
 ``done`` counts too.
 
+``tests/test_model.py`` runs the one-calibration bench
+(``tb/model_calibrate_tb.sv``, ``make model-vvp``) against known codes and
+against parameter files that must stop the run.
+
 ``make logic-bench`` (the command bench ``logic``) builds both with iverilog
 and runs them in vvp, and ``tb/bench_figures.sh`` prints ``failures`` and
 ``reset_unknowns``, failing on a figure missing, repeated or not a number.
@@ -1239,6 +1243,11 @@ Cancelled comparator events still fired
    an event that a later change had replaced fired as well. Each wake-up is
    now a delayed write of a new tag, and the update that it starts acts on
    the time alone, so a stale one changes nothing.
+
+Parameter names starting with r lost their first letter
+   Icarus reads the escape ``"\r"`` as a plain ``r``, so the reader took
+   every ``r`` at the start or end of a line for white space and stopped at
+   ``nd_ratio``. The carriage return is matched by its code.
 
 String parameters of a generate loop empty
    A ``string`` module parameter given from a constant function or a

@@ -76,8 +76,9 @@ module scout_bias_model #(
     else set_param = 1'b0;
   endfunction
 
+  // Icarus reads "\r" as a plain r, so the carriage return goes by its code
   function automatic bit is_space(input byte c);
-    return c == " " || c == "\t" || c == "\n" || c == "\r";
+    return c == " " || c == "\t" || c == "\n" || c == 8'd13;
   endfunction
 
   function automatic string trim(input string s);

@@ -93,6 +93,20 @@ module logic_bench_tb;
                        dut.td0_ref, dut.tdk_ref);
     endfunction
 
+    // stimulus that puts the reference comparator at a given time after the release, whatever the
+    // chip's parameters
+    function automatic real iref_firing_at(input real t);
+      real swing;
+      swing = vdd - dut.v_res_ref - (vref + dut.vos_ref_drawn);
+      return (dut.c_ref * (swing + dut.tdk_ref) / (t - dut.td0_ref) - dut.i_leak_ref) / dut.ref_ratio;
+    endfunction
+
+    function automatic real vref_firing_at(input real t);
+      real slope;
+      slope = (dut.ref_ratio * iref + dut.i_leak_ref) / dut.c_ref;
+      return vdd - dut.v_res_ref - dut.vos_ref_drawn - ((t - dut.td0_ref) * slope - dut.tdk_ref);
+    endfunction
+
     function automatic real dac_fire(input int trial);
       return fire_time(dut.c_dac, dac_current(trial) + dut.i_leak_dac, dut.v_res_dac, dut.vos_dac_drawn,
                        dut.td0_dac, dut.tdk_dac);
@@ -179,9 +193,11 @@ module logic_bench_tb;
     endtask
 
     // one search from the last en or recal, checked against the expected end
+    // The expected end takes the array current as up at the first release, 44 cycles after pwr rises.
     task automatic check_search(input string name, input realtime t_start, input bit expect_fail,
                                 input realtime time_limit);
       bit seen;
+      check(dut.t_bias < 44 * Period * 1.0e-9, {name, ": the bias is not up by the first release"});
       expect_search();
       wait_done(20000.0 - ($realtime - t_start), seen);
       check(seen, {name, ": done rises within 20 us"});
@@ -279,14 +295,15 @@ module logic_bench_tb;
           start();
           check_search("vref at vdd", $realtime, 1'b1, 20000.0);
         end
-        // a grant past the timeout, and one in the timeout's last cycle (775 ns); both outside the iref range
+        // a grant past the timeout (850 ns), and one in the timeout's last cycle (775 ns); both outside
+        // the iref range
         23: begin
-          iref = 9.0e-6;
+          iref = iref_firing_at(850.0e-9);
           start();
           check_search("grant past the timeout", $realtime, 1'b1, 20000.0);
         end
         24: begin
-          iref = 10.1e-6;
+          iref = iref_firing_at(775.0e-9);
           start();
           check_search("grant within the timeout", $realtime, 1'b0, 12000.0);
         end
@@ -400,7 +417,7 @@ module logic_bench_tb;
         end
         // a reference comparator at 0.16 us, within the 4 cycles that mark a stuck vref
         32: begin
-          vref = vdd - 0.16;
+          vref = vref_firing_at(160.0e-9);
           start();
           check_search("reference at 0.16 us", $realtime, 1'b1, 20000.0);
         end
