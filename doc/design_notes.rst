@@ -1170,11 +1170,11 @@ code's current at ``done``.
      - vdd 1.08 and 1.32 V
      - the bench's code
    * - 21, 22, 23
-     - ``iref`` missing; ``vref`` at vdd; grants past the timeout
-       (``iref`` 9 uA)
+     - ``iref`` missing; ``vref`` at vdd; the reference comparator at
+       850 ns, past the timeout
      - ``fail``
    * - 24
-     - grants in the timeout's last cycle, 775 ns (``iref`` 10.1 uA)
+     - the reference comparator at 775 ns, in the timeout's last cycle
      - the bench's code
    * - 25
      - ``recal`` after ``done``
