@@ -267,7 +267,7 @@ module logic_bench_tb;
         14, 15, 16, 18: begin
           iref = (k == 16 ? 19.0 : 20.6) * 1.0e-6;
           start();
-          check_search($sformatf("comparators of %s", case_params(k)), $realtime, 1'b0, 10000.0);
+          check_search($sformatf("comparators of %0s", case_params(k)), $realtime, 1'b0, 10000.0);
         end
         // offsets, residues and leakage of the two ramps apart
         17: begin
