@@ -1088,7 +1088,7 @@ stops the run), and ``+scout_bias_seed=N`` draws the mismatch; the module
 parameters ``PARAMS`` and ``SEED`` stand in for the two plusargs where a
 bench holds several chips. The built-in values are the design's own figures
 until the model bench writes ``model/params_typ.txt``; the comparator's come
-from a development run of ``comparator_delay`` at typ (10.99 ns at
+from a development run of ``comparator_delay`` at typ, schematic (10.99 ns at
 0.818 V/us, 9.82 ns at 1.178 V/us, so td0 = 7.17 ns and tdk = 3.13 mV).
 
 .. list-table:: Equations
