@@ -2,7 +2,7 @@ CONFIG := signoff/scout_bias.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all layout extract picture calibrate crossings unit signoff test clean
+.PHONY: all layout extract picture calibrate crossings unit signoff datasheet results test clean
 
 all: logic layout extract
 
@@ -49,7 +49,20 @@ signoff: all
 	signoff run $(CONFIG)
 	signoff run signoff/scout_bias_array.toml
 
-test: unit logic-smoke signoff
+# the datasheet's curves from one sign-off run; CI draws them into build/ so that the script cannot rot,
+# and the committed ones in doc/ name the run they came from
+DATASHEET_RUN   ?= build/signoff/scout_bias
+DATASHEET_LABEL ?= the sign-off run in $(DATASHEET_RUN)
+DATASHEET_OUT   ?= build/datasheet
+
+datasheet:
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN) "$(DATASHEET_LABEL)" $(DATASHEET_OUT)
+
+# the results table of the README and the datasheet, from the same run
+results:
+	$(PYTHON) doc/results.py "$(DATASHEET_LABEL)" $(DATASHEET_RUN) build/signoff/scout_bias_array
+
+test: unit logic-smoke signoff datasheet
 
 clean:
 	rm -rf build

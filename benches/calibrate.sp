@@ -15,7 +15,13 @@ Xdut vdd 0 iout iref vref clk rst_n en recal done fail code_0 code_1 code_2 code
 
 .control
 save v(vdd) v(done) v(fail) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7) i(vsense) v(en)
+save v(xdut.xcore.ramp_ref) v(xdut.xcore.ramp_dac)
 tran 10n 14.2u uic
+
+* the datasheet's calibration plot
+set wr_singlescale
+set wr_vecnames
+wrdata calibrate_wave.txt v(en) v(done) v(xdut.xcore.ramp_ref) v(xdut.xcore.ramp_dac) i(vsense) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(code_5) v(code_6) v(code_7)
 
 * the output as a receiver gets it: from done, then 3 us later, then after the step to 0.8 V
 meas tran t_en when v(en)={vdd/2} rise=1

@@ -92,9 +92,8 @@ def recal(values, target):
             **readout(values, "supply_end")}
 
 
-def linearity(currents):
-    """DNL and INL in LSB, end-point LSB; the largest magnitudes, unsigned, with the code at which each
-    occurs (for DNL, the code that the step reaches)."""
+def steps(currents):
+    """DNL of each step and INL of each code, in end-point LSB, and the LSB."""
     if len(currents) < 3:
         raise MeasureError("fewer than three codes")
     lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
@@ -102,6 +101,13 @@ def linearity(currents):
         raise MeasureError("output does not rise with the code")
     dnl = [(high - low) / lsb - 1 for low, high in zip(currents, currents[1:])]
     inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
+    return dnl, inl, lsb
+
+
+def linearity(currents):
+    """DNL and INL in LSB, end-point LSB; the largest magnitudes, unsigned, with the code at which each
+    occurs (for DNL, the code that the step reaches)."""
+    dnl, inl, lsb = steps(currents)
     dnl_step = max(range(len(dnl)), key=lambda step: abs(dnl[step]))
     inl_code = max(range(len(inl)), key=lambda code: abs(inl[code]))
     return {"dnl_lsb": abs(dnl[dnl_step]), "inl_lsb": abs(inl[inl_code]), "lsb_na": lsb * 1e9,
