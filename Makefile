@@ -2,7 +2,7 @@ CONFIG := signoff/scout_bias.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all layout extract picture calibrate crossings unit signoff test clean
+.PHONY: all layout extract picture calibrate crossings flow unit signoff test clean
 
 all: logic layout extract
 
@@ -38,6 +38,10 @@ crossings: all
 	signoff sim benches/crossings.toml calibrate recal vref_stuck iref_open supply wakeup startup stability \
 	    bias_dc ramp_errors ramp_leakage comparator_delay array_stability array_settle \
 	    array_handover arbiter --corner fast_low,slow_passive_fast,fast_passive_slow --samples 0
+
+# the logic blocks through the kit's stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests
