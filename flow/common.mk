@@ -4,6 +4,9 @@ PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 export PLATFORM = ihp-sg13g2
 export SYNTH_HDL_FRONTEND = slang
+# 20 MHz leaves most of the cycle empty; the speed script put a buf_16 on the hold block's decoder
+# select, which leaks in hold
+export ABC_AREA = 1
 export SDC_FILE = $(FLOW_DIR)/$(DESIGN_NICKNAME).sdc
 # the flow unsets SDC_FILE before the clock tree; the post-tree repair reads the SDC again from here
 export BLOCK_SDC = $(SDC_FILE)

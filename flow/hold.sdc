@@ -41,14 +41,17 @@ set_input_delay {*}$outside 0 $pins
 # a cycle through the logic and no hold, gating or recovery check against the clock.
 set_max_delay -ignore_clock_latency [expr {$period / 2}] -from $pins
 set_false_path -hold -from $pins
+# they reach the clock network only as the clock input gate's enable, so no path from them runs on
+# through the gate into the tree
+set_false_path -from $pins -through [get_pins clock_input/X]
 
-# the sequencer's flops, as its own outputs are held to (40 ns left of the cycle)
+# the sequencer's flops, as its own outputs are held to (40 ns left of the cycle, 0.1 ns soonest)
 set_input_delay {*}$outside -max 10 $direct
-set_input_delay {*}$outside -min 0 $direct
+set_input_delay {*}$outside -min 0.1 $direct
 
-# the sequencer's pass-through of the held lines (30 ns left of the cycle)
+# the sequencer's pass-through of the held lines (30 ns left of the cycle, 0.1 ns soonest)
 set_input_delay {*}$outside -max 20 $passed
-set_input_delay {*}$outside -min 0 $passed
+set_input_delay {*}$outside -min 0.1 $passed
 
 # the held lines and the sequencer's reset, as the sequencer's inputs are held to (40 ns left)
 set_output_delay {*}$outside -max 40 $held

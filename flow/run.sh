@@ -22,7 +22,9 @@ run_block() {
        on && $1 == "-" {count[$3]++}
        END {for (cell in count) print cell, count[cell]}' "$results/6_final.def" | sort > "$work/cells.txt"
   awk '/^COMPONENTS/ {on = 1; next} /^END COMPONENTS/ {on = 0}
-       on && $1 == "-" && $2 ~ /^[a-z]+_?[0-9]+$/ {sub(/_?[0-9]+$/, "", $2); count[$2]++}
+       on && $1 == "-" && match($2, /^(clkbuf|clkload|hold|input|output|fanout|rebuffer|place|split|wire|ANTENNA)/) {
+         count[substr($2, 1, RLENGTH)]++
+       }
        END {for (kind in count) print kind, count[kind]}' "$results/6_final.def" | sort > "$work/inserted.txt"
 
   # routed timing, one corner's wires and Liberty alone in each session

@@ -33,11 +33,13 @@ set_input_delay {*}$outside -max [expr {$period / 2}] $async
 set_input_delay {*}$outside -min 0 $async
 
 # Flop outputs reach the hold block's clamps, then its decoder and the analog blocks or its own
-# flops; the hold block keeps 40 ns of the cycle for that.
+# flops; the hold block keeps 40 ns of the cycle for that. Every output changes 0.1 ns after the
+# edge at the soonest, so the hold block, whose cells leak in hold, needs no hold buffers of its
+# own; the sequencer is off in hold, and its delay cells cost nothing there.
 set_output_delay {*}$outside -max 40 $direct
-set_output_delay {*}$outside -min 0 $direct
+set_output_delay {*}$outside -min -0.1 $direct
 
 # The next held values pass the held lines through while the synchronisers fill, so they start at
 # the held lines' 10 ns; 20 ns for the path here, and 20 ns for the hold block's clamp and flop.
 set_output_delay {*}$outside -max 20 $passed
-set_output_delay {*}$outside -min 0 $passed
+set_output_delay {*}$outside -min -0.1 $passed

@@ -20,8 +20,8 @@ read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]
 
 check_setup -verbose
-report_checks -path_delay max -format full_clock_expanded -digits 3
-report_checks -path_delay min -format full_clock_expanded -digits 3
+report_checks -path_delay max -group_path_count 3 -sort_by_slack -format full_clock_expanded -digits 3
+report_checks -path_delay min -group_path_count 3 -sort_by_slack -format full_clock_expanded -digits 3
 report_check_types -violators
 
 puts "corner = $corner"
