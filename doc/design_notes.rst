@@ -477,6 +477,167 @@ Calibration power of the logic as transistors (open)
    calibration, therefore stays pending; the Liberty figure stands beside it
    and reads about twice the transistors in the one window both ran.
 
+Logic flow
+~~~~~~~~~~
+
+Each logic block goes through the kit's stock OpenROAD flow on its own, from
+the RTL to a routed layout (``flow/run.sh``, ``make flow``, the ``flow``
+bench). Synthesis is the flow's own, reading the RTL through ``read_slang``
+(``SYNTH_HDL_FRONTEND = slang``); the kit cells that the hold block
+instantiates are Liberty cells to it and pass through synthesis unchanged.
+Each block's results stay in ``build/flow/BLOCK``: the routed netlist
+``results/ihp-sg13g2/BLOCK/base/6_final.v``, the same netlist as kit-cell
+subcircuits for ngspice (``6_final.cdl``, with ``VDD`` and ``VSS`` ports), the
+routed layout, and ``cells.txt`` and ``inserted.txt``, the cells by kind and
+those that the flow added. The bench reads each block again in ``sta``, one
+corner's Liberty alone a session, with that corner's parasitics extracted
+from the routed layout by the flow's rules and scaled by 1.1 (slow) or 0.9
+(fast) in resistance and capacitance, and a 5% derate (0.95 early, 1.05
+late). ``flow/report.py`` prints the router's violations over both blocks
+and the worst setup, hold, recovery, removal or gating slack of each corner.
+The Liberty corners are the flow's: slow at 1.08 V, 125 C and fast at
+1.32 V, -40 C.
+
+.. list-table:: Flow settings that mattered
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - ``CORNERS``
+     - slow fast, each with its Liberty
+     - the flow repairs both corners, not the typical one alone
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - the port budgets are read again from the built tree before the repair
+   * - ``HOLD_SLACK_MARGIN``
+     - 0.05 ns
+     - at 0.2 ns the repair put 44 hold buffers into the sequencer
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the Liberty's fanout limit of 8 holds for the clock tree too
+   * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
+     - 0.48 by 0.42 um on Metal1 to Metal5, adjustment 0.3
+     - tracks on the cells' own grid
+   * - ``CORE_MARGIN``
+     - 22 um
+     - see the spacing violation below
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
+     - no decaps, which would add to the hold leakage in the power bench
+   * - ``ABC_AREA``
+     - 1
+     - the speed script put a ``buf_16`` on the hold block's decoder select
+   * - ``PRE_FLOORPLAN_TCL`` (hold)
+     - ``flow/keep_cells.tcl``
+     - the 89 instantiated kit cells and their nets are ``dont_touch``
+   * - ``DONT_BUFFER_PORTS`` (hold)
+     - 1
+     - no buffer on an input that floats while the sequencer is off, and
+       none on the 62 decoder outputs
+   * - ``SKIP_REPORT_METRICS`` (hold)
+     - 1
+     - see the report that never ended below
+
+The boundary budgets are in the SDC of each block (``flow/sequencer.sdc``,
+``flow/hold.sdc``), counted from the mean clock arrival at the block's
+registers. A line between the blocks that starts at a flop gets 10 ns in the
+launching block and leaves 40 ns to the other, the analog control lines must
+settle within half a cycle, and the grants, ``en`` and the wake flag, which
+enter two-flop synchronisers, arrive up to half a cycle late. The
+sequencer's outputs change 0.1 ns after the edge at the soonest, so the
+repair puts its hold buffers into the sequencer, which is off in hold, and
+none into the hold block. ``rst_n``, ``en`` and ``recal`` have no relation to
+the clock at the hold block, and keep a bound of half a cycle through it with
+no hold, gating or recovery check: the clock input gate is closed while
+``rst_n`` is low, and ``seq_power`` takes the wake flag on a falling edge as a
+synchroniser's first stage. The kept-code latches open on the sequencer's
+``keep`` flop rather than on a clock, and stay untimed with ``code``.
+
+.. list-table:: Routed blocks (flow bench, development run of 4b1eddb)
+   :header-rows: 1
+
+   * - Figure
+     - Sequencer
+     - Hold block
+   * - Cells, fillers aside
+     - 463
+     - 203
+   * - Clock buffers, tree loads
+     - 9 ``buf_4``, 1 ``inv_1``
+     - 3 ``buf_4``, 1 ``inv_1``
+   * - Hold buffers (``dlygate4sd3_1``)
+     - 23
+     - 0
+   * - Port buffers, repair buffers
+     - 36, 13
+     - 0, 3
+   * - Tie cells, decaps
+     - 1 ``tiehi``, 0
+     - 1 ``tiehi``, 0
+   * - Fillers (``fill_1``, ``fill_2``)
+     - 146, 2,324
+     - 63, 973
+   * - Die
+     - 166 by 166 um
+     - 121 by 121 um
+   * - Routing violations
+     - 0
+     - 0
+   * - Worst slack, slow
+     - 0.217 ns
+     - 0.195 ns
+   * - Worst slack, fast
+     - 0.029 ns
+     - 0.078 ns
+   * - Flow time on one core
+     - 162 s (80 s of it detailed routing)
+     - 92 s
+
+The two blocks run side by side, one core each, and the bench took 2 min
+45 s (``signoff sim ... flow --corner typ``). Every slack above is a hold,
+removal or boundary figure: the worst setup slack is over 9 ns at both
+corners. The worst fast figure is the sequencer's pass-through of a held line
+(``fail_held`` to ``fail_next``) against the hold block's 0.1 ns.
+
+RSZ-3006 at global placement
+   With the hold block's kit cells ``dont_touch``, the resizer tried to buffer
+   ``equal_n[2]`` (16 decoder loads) ahead of its loads and stopped, since it
+   can't place a buffer before a kept pin. The nets on those cells are kept
+   too, the clock nets aside. Ten nets in the hold block therefore stay
+   above the Liberty's fanout of 8, up to 22 (the clamps' release and
+   isolation and the decoder's predecode, 19 on ``seq_rst_n``); at 50 ns the
+   slews they give are no concern, but the limit is not met (open).
+
+Hold block's report never ended
+   ``en`` and ``recal`` open the clock input gate, ahead of the port budgets'
+   reference pin, and the flow's own ``report_checks -from`` after global
+   routing ran for over 5 minutes. ``SKIP_REPORT_METRICS`` is set for the
+   hold block.
+
+One spacing violation at the die edge
+   With the platform's ``CORE_MARGIN`` of 17.5 um, the sequencer's ``clk``
+   pin on Metal3 sat 0.1 um from a via stack of the power ring. The router
+   kept that one violation through every iteration, at about a minute each.
+   A margin of 22 um moves the ring off the pins.
+
+Negative slack from the reset pin
+   Timed as a pin half a cycle late, ``rst_n`` missed the recovery and setup
+   of ``seq_power``, which is clocked on the falling edge, by 1.2 ns at slow.
+   The three asynchronous pins are bounded by ``set_max_delay`` instead, as
+   above.
+
+Final report stopped in the GUI
+   With that bound, a path from ``rst_n`` ran through the clock input gate
+   into the tree and ended at the tree's dummy load, which has no output net,
+   and the flow's picture of the worst path hung. The pins' paths through
+   ``clock_input/X`` are false.
+
+Hold buffers in the hold block
+   Six delay cells went onto the held flops' inputs from the sequencer,
+   timed from 0 ns at the port. The sequencer now keeps its outputs 0.1 ns
+   after the edge, and the hold block has no hold buffer.
+
 Array and whole circuit
 -----------------------
 
