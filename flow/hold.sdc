@@ -35,10 +35,11 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside 0 $pins
 
 # While rst_n is low the clock input gate is closed (wake and seq_power clear), so its release
-# never meets an edge here. en and recal set the wake flag at any phase, which opens the gate, and
-# seq_power takes the flag on a falling edge as the first stage of a synchroniser; a first high
-# phase cut short clocks only flops whose inputs are then still. So these pins keep a bound of half
-# a cycle through the logic and no hold, gating or recovery check against the clock.
+# never meets an edge here. en and recal set the wake flag at any phase, which opens the gate. A
+# high phase cut short then reaches the sequencer while it is off and in reset, and here only
+# seq_power, which takes the flag on a falling edge as the first stage of a synchroniser, and flops
+# that hold while seq_rst_n is low. So these pins keep a bound of half a cycle through the logic and
+# no hold, gating or recovery check against the clock.
 set_max_delay -ignore_clock_latency [expr {$period / 2}] -from $pins
 set_false_path -hold -from $pins
 # they reach the clock network only as the clock input gate's enable, so no path from them runs on
