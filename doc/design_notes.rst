@@ -591,8 +591,8 @@ synchroniser's first stage. The kept-code latches open on the sequencer's
      - 0.029 ns
      - 0.078 ns
    * - Flow time on one core
-     - 162 s (80 s of it detailed routing)
-     - 92 s
+     - 162 s (80 s of it detailed routing); 180 s in a later run
+     - 92 s; 114 s in a later run
 
 The two blocks run side by side, one core each, and the bench took 2 min
 45 s (``signoff sim ... flow --corner typ``). Every slack above is a hold,
