@@ -1,5 +1,5 @@
-logic_hold: the hold block's kit cells driven into hold with the calibrated code, clock running, and the header off
-.include build/logic/scout_bias_logic_gates.spice
+logic_hold: the hold block's kit cells as the flow leaves them, driven into hold with the calibrated code, clock running, and the header off
+.include build/logic/scout_bias_hold_routed.spice
 .include cells/seq_header.spice
 * the code of the circuit run, as trial_N_level parameters, written by the power bench
 .include logic_hold_code.inc
@@ -53,7 +53,7 @@ Xhold vdd 0 clk keep rst_n en recal pwr boost cal ref_on rst_ramp az samp rampse
 + gbin_1 gbin_2 grnd code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 seq_clk seq_rst_n
 + seq_sleep wake boost_n cal_n ref_on_n rst_ramp_n az_n samp_n rampsel_n line_n trial_0 trial_1
 + trial_2 trial_3 trial_4 trial_5 trial_6 trial_7 use_trial sleep clear pwr_next outsel_next
-+ rnd_next done_next fail_next scout_bias_hold_gates
++ rnd_next done_next fail_next scout_bias_hold_routed
 
 * outputs, a small gate load each; in hold they are static
 Cpwr pwr 0 2f

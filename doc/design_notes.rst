@@ -538,6 +538,9 @@ The Liberty corners are the flow's: slow at 1.08 V, 125 C and fast at
    * - ``SKIP_REPORT_METRICS`` (hold)
      - 1
      - see the report that never ended below
+   * - ``DONT_USE_CELLS``, ``CTS_BUF_LIST`` (hold)
+     - every cell of drive 2 and more; ``buf_1``
+     - every cell of the hold block leaks in hold; see the hold current below
 
 The boundary budgets are in the SDC of each block (``flow/sequencer.sdc``,
 ``flow/hold.sdc``), counted from the mean clock arrival at the block's
@@ -554,7 +557,7 @@ no hold, gating or recovery check: the clock input gate is closed while
 synchroniser's first stage. The kept-code latches open on the sequencer's
 ``keep`` flop rather than on a clock, and stay untimed with ``code``.
 
-.. list-table:: Routed blocks (flow bench, development run of 4b1eddb)
+.. list-table:: Routed blocks (flow bench, development run of 4b1eddb; hold block from a development run of ``flow/run.sh hold`` with the smallest drives alone, 2026-12-21)
    :header-rows: 1
 
    * - Figure
@@ -562,37 +565,37 @@ synchroniser's first stage. The kept-code latches open on the sequencer's
      - Hold block
    * - Cells, fillers aside
      - 463
-     - 203
+     - 198
    * - Clock buffers, tree loads
      - 9 ``buf_4``, 1 ``inv_1``
-     - 3 ``buf_4``, 1 ``inv_1``
+     - 3 ``buf_1``, 1 ``inv_1``
    * - Hold buffers (``dlygate4sd3_1``)
      - 23
-     - 0
+     - 1
    * - Port buffers, repair buffers
      - 36, 13
-     - 0, 3
+     - 0, 1
    * - Tie cells, decaps
      - 1 ``tiehi``, 0
      - 1 ``tiehi``, 0
    * - Fillers (``fill_1``, ``fill_2``)
      - 146, 2,324
-     - 63, 973
+     - 65, 896
    * - Die
      - 166 by 166 um
-     - 121 by 121 um
+     - 120 by 120 um
    * - Routing violations
      - 0
      - 0
    * - Worst slack, slow
      - 0.217 ns
-     - 0.195 ns
+     - 0.174 ns
    * - Worst slack, fast
      - 0.029 ns
-     - 0.078 ns
+     - 0.081 ns
    * - Flow time on one core
      - 162 s (80 s of it detailed routing); 180 s in a later run
-     - 92 s; 114 s in a later run
+     - 103 s
 
 The two blocks run side by side, one core each, and the bench took 2 min
 45 s (``signoff sim ... flow --corner typ``). Every slack above is a hold,
@@ -636,7 +639,22 @@ Final report stopped in the GUI
 Hold buffers in the hold block
    Six delay cells went onto the held flops' inputs from the sequencer,
    timed from 0 ns at the port. The sequencer now keeps its outputs 0.1 ns
-   after the edge, and the hold block has no hold buffer.
+   after the edge, and the hold block had no hold buffer; with the smallest
+   drives alone (below) it has one.
+
+Hold current at fast over 3 uA with the routed hold block
+   The power bench now holds the hold block as the flow leaves it
+   (``build/logic/scout_bias_hold_routed.spice``, made from ``6_final.v`` by
+   ``flow/hold_spice.ys`` and ``rtl/kit_spice.py``), clock tree, buffers and
+   tie cell included. With the flow's own sizes, 203 cells among them three
+   ``buf_4`` in the clock tree, a ``buf_8`` and twenty cells of drive 2, the
+   logic drew 1.143 uA in hold at fast and the hold current read 3.10 uA
+   against 3 uA (power bench, fast, development run). The hold block now
+   takes the smallest drive of each cell alone (``DONT_USE_CELLS`` and
+   ``CTS_BUF_LIST`` in ``flow/hold.mk``): 198 cells, 0.998 uA, and
+   2.955 uA in all. The yosys netlist of the same block, 173 cells, drew
+   0.902 uA; the flow's area mapping still uses 51 ``nand2`` and 25
+   ``inv`` against its 28 and 14.
 
 Array and whole circuit
 -----------------------
@@ -876,6 +894,16 @@ Sign-off over its 30 minutes (open)
    (``itl2`` of 400) did not shorten DNL slow sample 8: it met fewer
    fallbacks but was still running after 22 minutes, beside the CI run, and
    was stopped.
+
+   Slower clock edges were tried next (calibrate at typ, development runs
+   of 2026-12-21, three in parallel). The clock reaches only the
+   co-simulated logic, so its edges set nothing but the simulator's steps.
+   With 1 ns edges the run took 8,961 time points and 207 s; with 5 ns edges
+   7,804 points and 191 s, the same code and done 0.8 ns later; with a
+   triangle of 24 ns edges 9,409 points and 210 s. The clock's corners are
+   therefore not where most points go, contrary to the estimate above, and
+   8% was not worth a bench clock that no longer looks like a clock. The
+   edges stay at 1 ns.
 
 Reference and supply
 --------------------

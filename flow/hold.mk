@@ -11,3 +11,12 @@ export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_cells.tcl
 # en and recal open the clock input gate ahead of the port budgets' reference pin, and the flow's
 # own report_checks -from then never ends
 export SKIP_REPORT_METRICS = 1
+
+# Only the smallest drive of each cell: in hold every cell here leaks, and the block has most of a 50 ns
+# cycle to spare. With the flow's own sizes (three buf_4 in the clock tree, a buf_8, twenty cells of
+# drive 2) the hold current at fast rose by 0.24 uA.
+export DONT_USE_CELLS += sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_and2_2 sg13g2_and3_2 sg13g2_and4_2 \
+    sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16 sg13g2_dfrbpq_2 sg13g2_inv_2 sg13g2_inv_4 \
+    sg13g2_inv_8 sg13g2_inv_16 sg13g2_mux2_2 sg13g2_nand2_2 sg13g2_nand2b_2 sg13g2_nor2_2 sg13g2_nor2b_2 \
+    sg13g2_nor3_2 sg13g2_nor4_2 sg13g2_or2_2 sg13g2_or3_2 sg13g2_or4_2
+export CTS_BUF_LIST = sg13g2_buf_1

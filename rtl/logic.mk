@@ -14,7 +14,7 @@ LOGIC_PORTS   := vdd vss clk rst_n en recal gnt_ref gnt_dac req_ref \
 .PHONY: logic logic-smoke
 
 logic: $(LOGIC_BUILD)/scout_bias_logic.vvp $(LOGIC_BUILD)/scout_bias_logic_gates.spice \
-       $(LOGIC_BUILD)/scout_bias_logic_gates.v build/cells/arbiter.spice
+       $(LOGIC_BUILD)/scout_bias_logic_gates.v build/cells/arbiter.spice $(LOGIC_BUILD)/scout_bias_hold_routed.spice
 
 # co-simulation view for d_cosim; Icarus says sorry for the timing checks in the kit's models
 $(LOGIC_BUILD)/scout_bias_logic.vvp: $(LOGIC_RTL) rtl/scout_bias_logic_cosim.sv
@@ -34,6 +34,23 @@ $(LOGIC_BUILD)/scout_bias_logic_gates.spice $(LOGIC_BUILD)/scout_bias_logic_gate
 	python3 rtl/kit_spice.py logic $(LOGIC_STDCELL) $(LOGIC_BUILD)/scout_bias_logic_gates.yosys.sp $@ \
 	    $(LOGIC_PORTS) > $(LOGIC_BUILD)/scout_bias_logic_gates.count
 	grep ' cells, ' $(LOGIC_BUILD)/scout_bias_logic_gates.count
+
+# the hold block as the stock flow leaves it, clock tree, buffers and tie cell included, with the ports of
+# the yosys view; the power bench holds it in hold
+HOLD_ROUTED := build/flow/hold/results/ihp-sg13g2/hold/base/6_final.v
+
+$(HOLD_ROUTED): rtl/scout_bias_hold.sv flow/run.sh flow/common.mk flow/hold.mk flow/hold.sdc flow/keep_cells.tcl \
+                flow/post_cts.tcl flow/tracks.tcl flow/fastroute.tcl
+	flow/run.sh hold > build/flow_hold.log 2>&1 || { tail -n 20 build/flow_hold.log; exit 1; }
+
+$(LOGIC_BUILD)/scout_bias_hold_routed.spice: $(HOLD_ROUTED) flow/hold_spice.ys rtl/kit_spice.py \
+                                             $(LOGIC_BUILD)/kit_cells.v $(LOGIC_BUILD)/scout_bias_logic_gates.spice
+	yosys -q -s flow/hold_spice.ys > /dev/null
+	python3 rtl/kit_spice.py netlist $(LOGIC_STDCELL) $(LOGIC_BUILD)/scout_bias_hold_routed.yosys.sp $@ \
+	    scout_bias_hold scout_bias_hold_routed \
+	    $$(sed -n 's/^\.subckt scout_bias_hold_gates //p' $(LOGIC_BUILD)/scout_bias_logic_gates.spice) \
+	    > $(LOGIC_BUILD)/scout_bias_hold_routed.count
+	tail -n 1 $(LOGIC_BUILD)/scout_bias_hold_routed.count
 
 # arbiter, kit-cell instances
 build/cells/arbiter.spice: cells/arbiter.sv rtl/synth_arbiter.tcl rtl/kit_spice.py $(LOGIC_BUILD)/kit_cells.v
