@@ -204,15 +204,17 @@ module scout_bias_model #(
   endfunction
 
   // bias generator
-  // The array current is zero while pwr is low and steps to its value t_bias after pwr rises. The
-  // circuit's boost only speeds that rise, and the model leaves the rise's shape out.
-  real bias_ready = -1.0;
+  // The array current rises first-order from pwr's rising edge and is within 1% at t_bias:
+  // i(t) = i_final * (1 - exp(-(t - t_pwr) / tau_bias)), tau_bias = t_bias / ln(100). It is read at each
+  // event, so a ramp keeps the current it had at its release. The boost's shape is left out.
+  real t_pwr = -1.0;
   logic pwr_was = 1'b0;
 
   function automatic real bias_level();
     if (pwr === 1'b0) return 0.0;
     if (pwr !== 1'b1) return nan;
-    return reached(bias_ready) ? 1.0 : 0.0;
+    if (t_pwr < 0.0) return 0.0;
+    return 1.0 - $exp(-(now() - t_pwr) * $ln(100.0) / t_bias);
   endfunction
 
   // array
@@ -356,10 +358,8 @@ module scout_bias_model #(
     if (!loaded) return;
     t = now();
 
-    if (pwr === 1'b1 && pwr_was !== 1'b1) begin
-      bias_ready = on_grid(t + t_bias);
-      wake_at(bias_ready);
-    end else if (pwr !== 1'b1) bias_ready = -1.0;
+    if (pwr === 1'b1 && pwr_was !== 1'b1) t_pwr = t;
+    else if (pwr !== 1'b1) t_pwr = -1.0;
     pwr_was = pwr;
 
     sum   = summing_node();

@@ -107,9 +107,17 @@ module logic_bench_tb;
       return vdd - dut.v_res_ref - dut.vos_ref_drawn - ((t - dut.td0_ref) * slope - dut.tdk_ref);
     endfunction
 
-    function automatic real dac_fire(input int trial);
-      return fire_time(dut.c_dac, dac_current(trial) + dut.i_leak_dac, dut.v_res_dac, dut.vos_dac_drawn,
+    // a share of the array current, as the bias has risen by then
+    function automatic real dac_fire(input int trial, input real share);
+      return fire_time(dut.c_dac, share * dac_current(trial) + dut.i_leak_dac, dut.v_res_dac, dut.vos_dac_drawn,
                        dut.td0_dac, dut.tdk_dac);
+    endfunction
+
+    // The bias rises first-order from pwr and is within 1% at t_bias. Step s (0 for the first) is
+    // released at least 44 + 6 s cycles after pwr rises, so the array has at least this share of its
+    // current then; the expected search takes both that and the full current.
+    function automatic real least_share(input int step);
+      return 1.0 - $exp(-(44 + 6 * step) * Period * 1.0e-9 * $ln(100.0) / dut.t_bias);
     endfunction
 
     // each search path's code and whether it has failed; a close decision takes both ways
@@ -119,7 +127,7 @@ module logic_bench_tb;
     bit next [0:1][0:255];
 
     task automatic expect_search();
-      real tr, td, first;
+      real tr, td, td_late, first, first_late;
       int  trial, kept, early_lo, early_hi, late_lo, late_hi, keep_lo, keep_hi;
       for (int f = 0; f < 2; f++) for (int p = 0; p < 256; p++) live[f][p] = 1'b0;
       live[0][0] = 1'b1;
@@ -128,14 +136,16 @@ module logic_bench_tb;
         for (int f = 0; f < 2; f++) for (int p = 0; p < 256; p++) next[f][p] = 1'b0;
         for (int f = 0; f < 2; f++) for (int p = 0; p < 256; p++) if (live[f][p]) begin
           trial = p | (1 << b);
-          td    = dac_fire(trial);
-          first = tr < td ? tr : td;
+          td      = dac_fire(trial, 1.0);
+          td_late = dac_fire(trial, least_share(7 - b));
+          first      = tr < td ? tr : td;
+          first_late = tr < td_late ? tr : td_late;
           early_lo = tr < EarlyEdge - Window;
           early_hi = tr < EarlyEdge + Window;
           late_lo  = first > TimeoutEdge + Window;
-          late_hi  = first > TimeoutEdge - Window;
+          late_hi  = first_late > TimeoutEdge - Window;
           keep_lo  = tr < td - Window;
-          keep_hi  = tr < td + Window;
+          keep_hi  = tr < td_late + Window;
           for (int early = early_lo; early <= early_hi; early++)
             for (int late = late_lo; late <= late_hi; late++)
               for (int keep = keep_lo; keep <= keep_hi; keep++) begin
@@ -193,11 +203,9 @@ module logic_bench_tb;
     endtask
 
     // one search from the last en or recal, checked against the expected end
-    // The expected end takes the array current as up at the first release, 44 cycles after pwr rises.
     task automatic check_search(input string name, input realtime t_start, input bit expect_fail,
                                 input realtime time_limit);
       bit seen;
-      check(dut.t_bias < 44 * Period * 1.0e-9, {name, ": the bias is not up by the first release"});
       expect_search();
       wait_done(20000.0 - ($realtime - t_start), seen);
       check(seen, {name, ": done rises within 20 us"});
