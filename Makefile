@@ -2,7 +2,7 @@ CONFIG := signoff/scout_bias.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all layout extract picture calibrate crossings unit signoff test clean
+.PHONY: all layout extract picture calibrate crossings model-accuracy unit signoff test clean
 
 all: logic layout extract
 
@@ -38,6 +38,12 @@ crossings: all
 	signoff sim benches/crossings.toml calibrate recal vref_stuck iref_open supply wakeup startup stability \
 	    bias_dc ramp_errors ramp_leakage comparator_delay array_stability array_settle \
 	    array_handover arbiter --corner fast_low,slow_passive_fast,fast_passive_slow --samples 0
+
+# the model's calibrated accuracy over 1,002 chips, outside CI: each its own mismatch seed, iref over
+# 18 to 22 uA, the parameters of one locked corner (model/params_CORNER.txt, from the model bench);
+# the histogram goes to doc/model_accuracy.png, needs matplotlib, and the figures are in the design notes
+model-accuracy: model-vvp
+	$(PYTHON) model/accuracy.py --runs 1002 --png doc/model_accuracy.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 model_settle: the bias generator with the array from pwr through the boost, then the hand-over to iout
 * code 121 held with every cell on the line while calibrating, as the logic's power-up and finish give
-* it: pwr at 0.1 us with a 1 us boost, ramp current read on ramp_dac at vref; at 3.5 us the output on
+* it: pwr at 0.1 us with a 1 us boost, ramp current read on ramp_dac at vref; at 6 us the output on
 * with the rounding cell and the ramp cascode let go, the line released a cycle later and the dump off
 * five cycles after the hand-over
 .options method=gear reltol=1e-4
@@ -10,13 +10,13 @@ Vpwr pwr_src 0 pwl(0 0 0.1u 0 0.101u {vdd})
 Rpwr pwr_src pwr 200
 Vboost boost_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.1u {vdd} 1.101u 0)
 Rboost boost_src boost 200
-Vcal cal_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 3.75u {vdd} 3.751u 0)
+Vcal cal_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 6.25u {vdd} 6.251u 0)
 Rcal cal_src cal 200
-Vrampsel rampsel_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 3.5u {vdd} 3.501u 0)
+Vrampsel rampsel_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 6u {vdd} 6.001u 0)
 Rrampsel rampsel_src rampsel 200
-Voutsel outsel_src 0 pwl(0 0 3.5u 0 3.501u {vdd})
+Voutsel outsel_src 0 pwl(0 0 6u 0 6.001u {vdd})
 Routsel outsel_src outsel 200
-Vline line_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 3.55u {vdd} 3.551u 0)
+Vline line_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 6.05u {vdd} 6.051u 0)
 Rline line_src line 200
 Vhigh high 0 {vdd}
 Vlow low 0 0
@@ -26,7 +26,7 @@ Vout out_src 0 {vout}
 Rout out_src out_mid 1k
 Vsense out_mid iout 0
 Cout iout 0 1p
-.csparam pwr_at=0.1u handover_at=3.5u
+.csparam pwr_at=0.1u handover_at=6u
 
 Xbias vdd 0 pwr boost cal vgate vcas icmp_a icmp_b bias_loop bias_loop bias_gen
 Xdiode_a icmp_a icmp_a 0 0 sg13_lv_nmos w=2u l=2u
@@ -62,11 +62,11 @@ Cw_vcas vcas 0 30f
 .control
 option num_threads=1
 save i(vmeter) i(vsense)
-tran 5n 5u
+tran 5n 7.5u
 
 * final values: the ramp current before the hand-over, the output 1.3 us after it
-meas tran ramp_final avg i(vmeter) from=3.3u to=3.5u
-meas tran out_final avg i(vsense) from=4.8u to=5u
+meas tran ramp_final avg i(vmeter) from=5.8u to=6u
+meas tran out_final avg i(vsense) from=7.3u to=7.5u
 echo "pwr_at = $&pwr_at"
 echo "handover_at = $&handover_at"
 set wr_singlescale
