@@ -89,8 +89,9 @@ def main(arguments):
         errors = [error_pct(result, case["iref"]) for result, case in zip(results, cases)]
         figures = {**statistics(errors), "runs": len(errors), "fails": sum(result["fail"] for result in results)}
         for corner in CORNERS:
-            figures[f"mean_{corner}_pct"] = statistics([error for error, case in zip(errors, cases)
-                                                        if case["corner"] == corner])["mean_pct"]
+            part = statistics([error for error, case in zip(errors, cases) if case["corner"] == corner])
+            figures[f"mean_{corner}_pct"] = part["mean_pct"]
+            figures[f"sigma3_{corner}_pct"] = part["sigma3_pct"]
     except MeasureError as error:
         print(f"model accuracy: {error}", file=sys.stderr)
         return 1
