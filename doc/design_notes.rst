@@ -1072,3 +1072,268 @@ Run times of single runs on this machine while other work ran:
 A point whose Newton iterations fail is solved again from scratch by gmin
 stepping. At slow this happened in one of six ``dnl`` runs, which took
 100 s, and in four of six ``array_dnl`` runs.
+
+Model parameters
+----------------
+
+The ``model`` bench (``benches/model.py``, a command bench) measures the
+model's parameters at the corner it is given with seven decks of its own,
+three at a time, each on one thread, and writes them to ``params.txt`` in the
+model's format. It then runs the model's one-calibration bench on them, and
+one calibration of the whole circuit as transistors (the drawn array
+extracted, the logic co-simulated, the output held at the corner's vout and
+read over the 100 ns from ``done``), and prints ``agreement_pct``, the
+difference of the two outputs at ``done`` over the transistors'.
+
+.. list-table:: Decks of the model bench
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - ``model_array``
+     - bias generator, array and control, every code a DC solution: codes 255,
+       128, 128 with the rounding cell, 0, through cascode B into ``ramp_dac``
+       at vref, then through cascode A into ``iout`` at the corner's vout
+     - ``i_unit`` = (I(255) - I(0)) / 255, ``i_zero``, ``rnd_ratio`` and
+       ``out_ratio`` at code 128
+   * - ``model_leakage``
+     - as ``ramp_leakage``, ramps held at mid-swing, iref 20 and 22 uA, the
+       array's ``ramp_dac`` pin held apart
+     - ``ref_ratio`` from the two currents, ``i_leak_ref``, ``i_leak_dac``
+   * - ``model_ramps``
+     - as ``ramp_errors``, released at the operating currents (20 uA from
+       iref, 2 uA off ``ramp_dac``), then with 20 and 2 uA more
+     - ``c_ref``, ``c_dac`` from the added slope, so leakage drops out;
+       ``v_res`` such that the model's ramp crosses vref when the transistor
+       ramp did
+   * - ``model_comparator``
+     - two comparators on 2 pF ramps into the arbiter, at 0.8, 1.2 and
+       0.1 V/us
+     - ``td0``, ``tdk``, ``vos`` of each path
+   * - ``model_settle``
+     - bias generator, array and control at code 121 from ``pwr`` with its
+       1 us boost, hand-over at 6 us in the sequencer's order
+     - ``t_bias``: ``pwr`` to the ramp current within 1% for good;
+       ``tau_out``: the output's time into 1% after the hand-over over ln 100
+   * - ``model_units``
+     - 128 units on one gate line, the kit's mismatch sections in place of
+       the corner's, one run
+     - ``sigma_unit``
+   * - ``model_calibrate``
+     - the whole circuit, as ``calibrate``, vout at the corner's level
+     - the transistors' output, code and time at ``done``
+
+``sigma_vos`` is no simulation of the bench: it is the ``comparator_offset``
+row's figure, the sigma of 10 mismatch samples in the local CI run of 8fc5acd
+(0.088, 0.098 and 0.124 mV at typ, slow and fast).
+
+The parameters, from ``signoff sim signoff/scout_bias.toml model --corner
+CORNER --samples 0`` (development runs, benches of 135d268; drawn array
+extracted, other blocks schematic). ``model/params_typ.txt``,
+``params_slow.txt`` and ``params_fast.txt`` hold them as the bench wrote them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - typ
+     - slow
+     - fast
+   * - ``t_bias``
+     - us
+     - 1.807
+     - 3.286
+     - 1.732
+   * - ``i_unit``
+     - nA
+     - 16.42
+     - 12.57
+     - 22.06
+   * - ``i_zero``
+     - pA
+     - 0.64
+     - 0.09
+     - 51.3
+   * - ``rnd_ratio``
+     -
+     - 0.486
+     - 0.475
+     - 0.493
+   * - ``out_ratio``
+     -
+     - 0.99992
+     - 0.99988
+     - 1.00001
+   * - ``tau_out``
+     - ns
+     - 75.4
+     - 71.0
+     - 75.1
+   * - ``ref_ratio``
+     -
+     - 0.99991
+     - 0.99983
+     - 0.99988
+   * - ``c_ref``
+     - pF
+     - 20.50
+     - 22.50
+     - 18.51
+   * - ``c_dac``
+     - pF
+     - 2.045
+     - 2.244
+     - 1.846
+   * - ``i_leak_ref``
+     - nA
+     - 13.8
+     - 15.8
+     - -12.7
+   * - ``i_leak_dac``
+     - pA
+     - -22
+     - 20
+     - -2989
+   * - ``v_res_ref``
+     - mV
+     - 1.67
+     - 2.33
+     - 1.52
+   * - ``v_res_dac``
+     - mV
+     - 1.09
+     - 1.85
+     - 0.44
+   * - ``td0_ref``, ``td0_dac``
+     - ns
+     - 7.21
+     - 9.29
+     - 7.27
+   * - ``tdk_ref``, ``tdk_dac``
+     - mV
+     - 3.31
+     - 1.21
+     - 3.89
+   * - ``vos_ref``, ``vos_dac``
+     - mV
+     - 0.247
+     - -1.123
+     - 2.402
+   * - ``sigma_unit``
+     - %
+     - 4.66
+     - 5.42
+     - 3.90
+   * - ``sigma_vos``
+     - mV
+     - 0.088
+     - 0.098
+     - 0.124
+
+``i_leak_ref`` holds the 20 MOhm source resistance of the bench's reference
+(about 13 nA at typ) beside the ramp's own leakage; at fast the reset
+switches' leakage from vdd outweighs it, so both ramps are charged, not
+discharged.
+
+.. list-table:: Model against transistors, model bench, development runs
+   :header-rows: 1
+
+   * - Corner
+     - Model: code, output at done
+     - Transistors: code, output at done
+     - ``agreement_pct``
+   * - typ
+     - 121, 1.9941 uA
+     - 121, 1.9966 uA
+     - 0.12
+   * - slow
+     - 192, 2.4193 uA
+     - 160, 2.0164 uA
+     - 19.98
+   * - fast
+     - 90, 1.9963 uA
+     - 90, 2.0093 uA
+     - 0.65
+
+``model_match`` is judged at typ only. At slow the model's array current
+steps up ``t_bias`` after ``pwr``, 3.29 us, past the first ramp, released
+2.2 us after ``pwr``; the transistor current is then at 96% of its final
+value and climbs slowly into 1%, so the transistors search correctly while
+the model sees no array current through the first two ramps and keeps bits 7
+and 6. This is the model's treatment of the start-up, not the circuit's (open).
+At fast both end at code 90 and the transistors' output is 0.65% higher than
+the model's.
+
+Comparator delay is no 1/slope law
+   Through 0.8 and 1.2 V/us the delay fits td0 + tdk / slope with
+   td0 = 7.21 ns and tdk = 3.07 mV at typ, which gives 30.8 ns at 0.1 V/us,
+   where the comparator takes 8.1 ns. ``tdk`` and ``vos`` enter the model
+   only as tdk - vos for a ramp of one slope, so ``vos`` is read as
+   ``comparator_paths`` reads the offset (the line of crossing error against
+   slope through 1.2 and 0.1 V/us, at zero slope, sign turned to "positive
+   fires early"), and ``tdk`` is the fitted coefficient plus ``vos``: the
+   model's delay at 0.8 and 1.2 V/us is the measured one. The same circuit
+   sits on both paths, so their figures are equal without mismatch.
+
+Settling window cut by the hand-over
+   ``model_settle`` first named the middle of the control edges as the times
+   of ``pwr`` and the hand-over, and the first sample of the hand-over fell
+   inside the window where the ramp current must stay within 1%: the bench
+   failed with the current outside its band. The times are now the starts
+   of the edges. The output spikes to 4.1 uA when the dump turns off 250 ns
+   after the hand-over, and that recovery sets ``tau_out``; the output is
+   within 1% 0.35 us after the hand-over, 0.35 us before ``done``.
+
+Measure levels in a control section
+   ``meas ... when v(ramp_ref)={vdd-0.05}`` inside ``.control`` is not
+   evaluated and the measure fails. The levels are ``.csparam`` values.
+
+Planted fault: the gate line's boost mirror
+   ``tests/faults/bias_boost_mirror.patch`` gives the boost mirror m=22 in
+   place of m=225. ``t_bias`` moves from 1.81 to 4.91 us, past the first
+   ramp; the transistors end at code 128 (2.111 uA, +5.5%) and the model at
+   240 (3.947 uA), an agreement of 87% (model bench, typ, development run on
+   a copy with the patch). The fault aims at ``model_match``, which is judged
+   at typ alone, so the fault costs one model bench run, about 3 minutes,
+   where ``function_corners`` would cost three whole-circuit runs. It is
+   caught through the model's step at ``t_bias``: a model that followed the
+   rise would end nearer the transistors' code 128, and ``function_typ``
+   (+5.5% against 3%) would then be the row to aim at.
+
+The model bench took 3 min 33 s wall and 6 min 40 s of CPU at typ, on a
+loaded machine; the whole-circuit calibration is most of it (3 min 21 s
+alone).
+
+Accuracy of the model over 1,002 chips
+   ``make model-accuracy`` (outside CI; needs matplotlib) calibrates the model
+   1,002 times: chip k has mismatch seed k + 1 (units, segments, comparator
+   offsets with ``sigma_unit`` and ``sigma_vos``), the parameters of corner
+   k mod 3, which is how supply, process and temperature (-20, 27, 85 C)
+   enter, and a reference current stepped over 18 to 22 uA within each
+   corner. It prints the error at ``done`` against iref / 10 and draws
+   ``doc/model_accuracy.png``. Run of 2026-12-21 on the parameters above:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Chips
+        - Mean
+        - 3 sigma
+      * - all 1,002
+        - +7.12%
+        - 32.60%
+      * - typ, 334
+        - -0.09%
+        - 0.71%
+      * - slow, 334
+        - +21.35%
+        - 21.22%
+      * - fast, 334
+        - +0.10%
+        - 1.03%
+
+   No chip set ``fail``. The slow third is wrong for the reason above, the
+   model's start-up step, and the figure over all chips with it; typ and
+   fast are the model's figures.
