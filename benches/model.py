@@ -229,8 +229,10 @@ def agreement(model, transistor):
 
 
 def mismatch_header(text):
-    """The header with the kit's MOS mismatch sections in place of the corner's."""
-    result, count = re.subn(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_[a-z]+)\s*$", r"\1_mismatch", text, flags=re.M)
+    """The header with the kit's MOS mismatch sections in place of the corner's; a header of a
+    mismatch sample has them already."""
+    result, count = re.subn(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_[a-z]+)(?:_mismatch)?\s*$", r"\1_mismatch",
+                            text, flags=re.M)
     if count != 2:
         raise MeasureError(f"found {count} of the header's two MOS corner sections")
     return result
@@ -246,12 +248,17 @@ def simulate(deck, folder, root, includes):
     return log
 
 
-def model_calibration(folder, root, supply):
-    """Build the model's one-calibration bench and run it on params.txt."""
+def build_model(folder, root):
+    """The model's one-calibration bench, built before any deck runs, so that a missing model fails at once."""
     run(["make", "--no-print-directory", "-C", str(root), "model-vvp"], folder, "model_build.log")
     vvp = Path(root, "build/model/model_calibrate.vvp")
     if not vvp.is_file():
         raise MeasureError(f"{vvp} was not built")
+    return vvp
+
+
+def model_calibration(vvp, folder, supply):
+    """One calibration of the model on params.txt, at 20 uA and the corner's supply."""
     return run(["vvp", "-n", str(vvp), f"+scout_bias_params={Path(folder, 'params.txt')}", "+iref=20e-6",
                 f"+vdd={supply}"], folder, "model_calibrate_model.log")
 
@@ -267,6 +274,7 @@ def main():
     root = Path.cwd()
     try:
         supply = supply_volts({"vdd": supply_text}, "vdd")
+        vvp = build_model(folder, root)
         Path(folder, "header_mismatch.spice").write_text(mismatch_header(Path(header).read_text()))
         includes = {deck: [header, cells] for deck in DECKS}
         includes["model_units.sp"] = [str(Path(folder, "header_mismatch.spice"))]
@@ -284,7 +292,7 @@ def main():
         Path(folder, "params.txt").write_text(params_text(params, [
             f"scout_bias_model parameters at {corner}, {supply:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C,"
             " written by the model bench (benches/model.py)"]))
-        model = model_result(model_calibration(folder, root, supply))
+        model = model_result(model_calibration(vvp, folder, supply))
         transistor = transistor_result(logs["model_calibrate"])
         figures = {**printed(params), "model_iout_ua": model["iout_ua"], "transistor_iout_ua": transistor["iout_ua"],
                    "model_code": model["code"], "transistor_code": transistor["code"],

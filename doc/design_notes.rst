@@ -1282,7 +1282,7 @@ Settling window cut by the hand-over
    of ``pwr`` and the hand-over, and the first sample of the hand-over fell
    inside the window where the ramp current must stay within 1%: the bench
    failed with the current outside its band. The times are now the starts
-   of the edges. The output spikes to 4.1 uA when the dump turns off 250 ns
+   of the edges. The output spikes to about 4 uA when the dump turns off 250 ns
    after the hand-over, and that recovery sets ``tau_out``; the output is
    within 1% 0.35 us after the hand-over, 0.35 us before ``done``.
 

@@ -293,7 +293,12 @@ def test_mismatch_header_without_mos_sections_fails():
     with pytest.raises(measure.MeasureError):
         model.mismatch_header(HEADER.replace(".lib /kit/cornerMOShv.lib mos_tt\n", ""))
     with pytest.raises(measure.MeasureError):
-        model.mismatch_header(model.mismatch_header(HEADER))
+        model.mismatch_header(HEADER.replace("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib"))
+
+
+def test_mismatch_header_of_a_sample_kept():
+    sample = model.mismatch_header(HEADER)
+    assert model.mismatch_header(sample) == sample
 
 
 def test_main_without_environment_fails(monkeypatch):
