@@ -1302,7 +1302,7 @@ Planted fault: the gate line's boost mirror
    rise would end nearer the transistors' code 128, and ``function_typ``
    (+5.5% against 3%) would then be the row to aim at.
 
-The model bench took 3 min 33 s wall and 6 min 40 s of CPU at typ, on a
+The model bench took 3 min 26 s wall and 6 min 39 s of CPU at typ, on a
 loaded machine; the whole-circuit calibration is most of it (3 min 21 s
 alone).
 
