@@ -1,7 +1,7 @@
 model_array: the array with its bias generator and control at codes 255, 128 and 0, each a DC solution
-* every unit gate is on the line and the dump cascode is on, as in a calibration; the array's current
-* is read into ramp_dac held at vref through cascode B, then into iout held at the corner's vout through
-* cascode A
+* every unit gate is on the line; the array's current is read into ramp_dac held at vref through
+* cascode B with the dump cascode on, as in a calibration, then into iout held at the corner's vout
+* through cascode A with cal low, as at done
 
 Vdd vdd 0 {vdd}
 Vpwr pwr 0 {vdd}
@@ -131,9 +131,11 @@ meas dc b_128_rnd find i(vmeter) at=20
 meas dc b_128_again find i(vmeter) at=21
 meas dc b_0 find i(vmeter) at=39
 
-* cascode a on iout at the corner's vout
+* cascode a on iout at the corner's vout, cal low as at done: the dump and the comparator bias off
+* The bias generator's line moves when cal falls, +0.34% at fast, which the output at done carries.
 alter vrampsel dc=0
 alter voutsel dc=$&supply
+alter vcal dc=0
 dc Vvisit 0 39 0.25
 meas dc a_255 find i(vsense) at=1
 meas dc a_128 find i(vsense) at=19
