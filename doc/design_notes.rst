@@ -1094,7 +1094,8 @@ difference of the two outputs at ``done`` over the transistors'.
    * - ``model_array``
      - bias generator, array and control, every code a DC solution: codes 255,
        128, 128 with the rounding cell, 0, through cascode B into ``ramp_dac``
-       at vref, then through cascode A into ``iout`` at the corner's vout
+       at vref with the dump on, as while calibrating, then through cascode A
+       into ``iout`` at the corner's vout with ``cal`` low, as at ``done``
      - ``i_unit`` = (I(255) - I(0)) / 255, ``i_zero``, ``rnd_ratio`` and
        ``out_ratio`` at code 128
    * - ``model_leakage``
@@ -1129,7 +1130,7 @@ row's figure, the sigma of 10 mismatch samples in the local CI run of 8fc5acd
 (0.088, 0.098 and 0.124 mV at typ, slow and fast).
 
 The parameters, from ``signoff sim signoff/scout_bias.toml model --corner
-CORNER --samples 0`` (development runs, benches of 135d268; drawn array
+CORNER --samples 0`` (development runs, benches of d7310aa; drawn array
 extracted, other blocks schematic). ``model/params_typ.txt``,
 ``params_slow.txt`` and ``params_fast.txt`` hold them as the bench wrote them.
 
@@ -1164,8 +1165,8 @@ extracted, other blocks schematic). ``model/params_typ.txt``,
    * - ``out_ratio``
      -
      - 0.99992
-     - 0.99988
-     - 1.00001
+     - 0.99986
+     - 1.0034
    * - ``tau_out``
      - ns
      - 75.4
@@ -1253,9 +1254,9 @@ discharged.
      - 160, 2.0164 uA
      - 19.98
    * - fast
-     - 90, 1.9963 uA
+     - 90, 2.0031 uA
      - 90, 2.0093 uA
-     - 0.65
+     - 0.31
 
 ``model_match`` is judged at typ only. At slow the model's array current
 steps up ``t_bias`` after ``pwr``, 3.29 us, past the first ramp, released
@@ -1263,7 +1264,7 @@ steps up ``t_bias`` after ``pwr``, 3.29 us, past the first ramp, released
 value and climbs slowly into 1%, so the transistors search correctly while
 the model sees no array current through the first two ramps and keeps bits 7
 and 6. This is the model's treatment of the start-up, not the circuit's (open).
-At fast both end at code 90 and the transistors' output is 0.65% higher than
+At fast both end at code 90 and the transistors' output is 0.31% higher than
 the model's.
 
 Comparator delay is no 1/slope law
@@ -1286,6 +1287,16 @@ Settling window cut by the hand-over
    after the hand-over, and that recovery sets ``tau_out``; the output is
    within 1% 0.35 us after the hand-over, 0.35 us before ``done``.
 
+Output at done above the model's at fast
+   With cascode A read with ``cal`` high, as while calibrating, the
+   transistors' output at ``done`` at fast was 0.65% above the model's at the
+   same code (90). ``cal`` falls at the hand-over, and with it the dump and
+   the comparator bias taps; the bias generator's line then carries 0.34% more
+   current at fast, 0.001% more at typ. ``model_array`` now reads cascode A
+   with ``cal`` low, ``out_ratio`` is 1.0034 at fast, and the difference is
+   0.31%. The unselected cells' gates, off the line at ``done``, stay on it
+   in the DC sweep.
+
 Measure levels in a control section
    ``meas ... when v(ramp_ref)={vdd-0.05}`` inside ``.control`` is not
    evaluated and the measure fails. The levels are ``.csparam`` values.
@@ -1302,9 +1313,9 @@ Planted fault: the gate line's boost mirror
    rise would end nearer the transistors' code 128, and ``function_typ``
    (+5.5% against 3%) would then be the row to aim at.
 
-The model bench took 3 min 26 s wall and 6 min 39 s of CPU at typ, on a
-loaded machine; the whole-circuit calibration is most of it (3 min 21 s
-alone).
+The model bench took 2 min 53 s wall and 5 min 23 s of CPU at typ (3 min 33
+s and 2 min 49 s at slow and fast), on a machine shared with other runs;
+the whole-circuit calibration is most of it (3 min 21 s alone).
 
 Accuracy of the model over 1,002 chips
    ``make model-accuracy`` (outside CI; needs matplotlib) calibrates the model
@@ -1322,8 +1333,8 @@ Accuracy of the model over 1,002 chips
         - Mean
         - 3 sigma
       * - all 1,002
-        - +7.12%
-        - 32.60%
+        - +7.23%
+        - 32.38%
       * - typ, 334
         - -0.09%
         - 0.71%
@@ -1331,7 +1342,7 @@ Accuracy of the model over 1,002 chips
         - +21.35%
         - 21.22%
       * - fast, 334
-        - +0.10%
+        - +0.43%
         - 1.03%
 
    No chip set ``fail``. The slow third is wrong for the reason above, the
