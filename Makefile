@@ -2,7 +2,7 @@ CONFIG := signoff/scout_bias.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all layout extract picture calibrate crossings flow unit signoff datasheet results test clean
+.PHONY: all layout extract picture calibrate crossings flow model-accuracy unit signoff datasheet results test clean
 
 all: logic layout extract
 
@@ -43,6 +43,12 @@ crossings: all
 # the logic blocks through the kit's stock OpenROAD flow, into build/flow
 flow:
 	flow/run.sh
+
+# the model's calibrated accuracy over 1,002 chips, outside CI: each its own mismatch seed, iref over
+# 18 to 22 uA, the parameters of one locked corner (model/params_CORNER.txt, from the model bench);
+# the histogram goes to doc/model_accuracy.png, needs matplotlib, and the figures are in the design notes
+model-accuracy: model-vvp
+	$(PYTHON) model/accuracy.py --runs 1002 --png doc/model_accuracy.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
