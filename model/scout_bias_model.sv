@@ -24,30 +24,29 @@ module scout_bias_model #(
 );
 
   // parameters
-  // Built-in values are the design's own figures until model/params_typ.txt is generated: the README
-  // and design notes, and a development run of comparator_delay at typ for the comparator delay
-  // (10.99 ns at 0.818 V/us, 9.82 ns at 1.178 V/us).
-  real t_bias     = 1.34e-6;    // bias generator start-up at typ
-  real i_unit     = 15.625e-9;  // 0.75 uA into the 48-unit replica
-  real i_zero     = 0.0;
-  real rnd_ratio  = 0.5;        // two units in series
-  real out_ratio  = 1.0;        // cascodes A and B of one size
-  real tau_out    = 29e-9;      // 0.1% within 200 ns of the hand-over
-  real ref_ratio  = 1.0;
-  real c_ref      = 20e-12;     // 10C
-  real c_dac      = 2e-12;      // C
-  real i_leak_ref = 0.0;
-  real i_leak_dac = 0.0;
-  real v_res_ref  = 15e-3;      // reset switches sized for 15 mV on both sides
-  real v_res_dac  = 15e-3;
-  real td0_ref    = 7.17e-9;
-  real td0_dac    = 7.17e-9;
-  real tdk_ref    = 3.13e-3;
-  real tdk_dac    = 3.13e-3;
-  real vos_ref    = 0.27e-3;    // nominal residual offset, the same circuit on both paths
-  real vos_dac    = 0.27e-3;
-  real sigma_unit = 0.06;
-  real sigma_vos  = 0.088e-3;
+  // Built-in values are those of model/params_typ.txt, the model bench's typical corner; a chip's
+  // simulation may give another corner's file with +scout_bias_params.
+  real t_bias     = 1.8065138e-06;
+  real i_unit     = 1.64171073e-08;
+  real i_zero     = 6.359756e-13;
+  real rnd_ratio  = 0.486321972;
+  real out_ratio  = 0.999923884;
+  real tau_out    = 7.53643216e-08;
+  real ref_ratio  = 0.99991;
+  real c_ref      = 2.05039228e-11;
+  real c_dac      = 2.045112e-12;
+  real i_leak_ref = 1.382e-08;
+  real i_leak_dac = -2.208414e-11;
+  real v_res_ref  = 0.00166785053;
+  real v_res_dac  = 0.00108793513;
+  real td0_ref    = 7.2120586e-09;
+  real td0_dac    = 7.2120586e-09;
+  real tdk_ref    = 0.00331290331;
+  real tdk_dac    = 0.00331290331;
+  real vos_ref    = 0.000246917912;
+  real vos_dac    = 0.000246917912;
+  real sigma_unit = 0.0465724096;
+  real sigma_vos  = 8.8e-05;
 
   // a string case does not match in Icarus, hence the chain
   function automatic bit set_param(input string name, input real value);

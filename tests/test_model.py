@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "model" / "model_calibrate.vvp"
+IDEAL = (ROOT / "tests" / "cases" / "model_ideal.txt").read_text()
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -28,8 +29,13 @@ def params(tmp_path, text):
     return f"+scout_bias_params={path}"
 
 
-def test_nominal_known_answer():
-    rc, figures = calibrate("+iref=18e-6")
+def ideal(tmp_path, text=""):
+    """The ideal chip of tests/cases, with the given lines after it."""
+    return params(tmp_path, IDEAL + text)
+
+
+def test_nominal_known_answer(tmp_path):
+    rc, figures = calibrate("+iref=18e-6", ideal(tmp_path))
     assert rc == 0
     # 18 uA over ten 15.625 nA units is 115.2 units; the rounding cell adds half a unit
     assert figures["code"] == "115"
@@ -47,13 +53,13 @@ def test_missing_reference_fails():
 def test_parameter_file_known_answer(tmp_path):
     # ramp_dac 5% larger needs 5% more current: 2.1 uA, 134.4 units
     text = "# ramp_dac\n\nc_dac = 2.1e-12   # with every load\r\n  i_zero=0\n"
-    rc, figures = calibrate("+iref=20e-6", params(tmp_path, text))
+    rc, figures = calibrate("+iref=20e-6", ideal(tmp_path, text))
     assert rc == 0
     assert figures["code"] == "134"
 
 
 def test_unit_current_from_file(tmp_path):
-    rc, figures = calibrate("+iref=20e-6", params(tmp_path, "i_unit = 31.25e-9\n"))
+    rc, figures = calibrate("+iref=20e-6", ideal(tmp_path, "i_unit = 31.25e-9\n"))
     assert rc == 0
     assert figures["code"] in ("63", "64")
     assert float(figures["iout_done_ua"]) == pytest.approx(float(figures["code"]) * 0.03125 + 0.015625, rel=1e-4)
@@ -79,3 +85,10 @@ def test_seed_draws_mismatch_and_repeats():
     assert runs[0] == runs[1]
     assert runs[0] != runs[2]
     assert runs[0] != nominal
+
+
+def test_built_in_values_are_the_typical_file():
+    built_in = calibrate("+iref=19.3e-6")[1]
+    from_file = calibrate("+iref=19.3e-6", f"+scout_bias_params={ROOT / 'model' / 'params_typ.txt'}")[1]
+    assert built_in["code"] == from_file["code"]
+    assert built_in["iout_done_ua"] == from_file["iout_done_ua"]
