@@ -1275,10 +1275,10 @@ come from ``+scout_bias_params=FILE`` (one ``name = value`` a line, SI units;
 a name left out keeps its built-in value, an unknown name or an unread line
 stops the run), and ``+scout_bias_seed=N`` draws the mismatch; the module
 parameters ``PARAMS`` and ``SEED`` stand in for the two plusargs where a
-bench holds several chips. The built-in values are the design's own figures
-until the model bench writes ``model/params_typ.txt``; the comparator's come
-from a development run of ``comparator_delay`` at typ, schematic (10.99 ns at
-0.818 V/us, 9.82 ns at 1.178 V/us, so td0 = 7.17 ns and tdk = 3.13 mV).
+bench holds several chips. The built-in values are those of
+``model/params_typ.txt``, which the model bench writes; the known-answer tests
+of the model run an ideal chip of the design's own figures
+(``tests/cases/model_ideal.txt``).
 
 .. list-table:: Equations
    :header-rows: 1
@@ -1287,8 +1287,10 @@ from a development run of ``comparator_delay`` at typ, schematic (10.99 ns at
      - Model
      - Parameters
    * - Bias generator
-     - array current zero while ``pwr`` is low, its full value from t_bias
-       after ``pwr`` rises (a step; ``boost`` only shortens the rise)
+     - array current zero while ``pwr`` is low, rising as
+       1 - exp(-(t - t_pwr) ln 100 / t_bias) after ``pwr`` rises, read at
+       each event, so a ramp keeps the share it had at its release; the
+       boost's shape is left out
      - t_bias
    * - Array
      - I = i_zero + sum of the cells with steering and gate line both high:
@@ -1458,6 +1460,17 @@ Bench blind to the early check and the end codes
    one case, as do a swapped keep bit (66 failures), a valid flag kept
    through a ``recal`` (case 27) and, in the reset test, ``outsel`` left out
    of the reset (112 unknowns).
+
+Slow-corner search ended at code 192 in the model
+   The model first held the array current at zero until t_bias and then
+   stepped it to its final value. At slow t_bias is 3.29 us (within 1%),
+   later than the first release at 2.2 us, where the transistors' current is
+   already at 96%: the model's first two trials saw no current and kept their
+   bits, and its search ended at 192 against the transistors' 160 (model
+   bench, slow, development run). The current now rises first-order from
+   ``pwr``, within 1% at t_bias, and the logic bench's expected search takes
+   both the full current and the least share it can have at each release
+   (44 + 6 s cycles after ``pwr`` for step s).
 
 Model parameters
 ----------------

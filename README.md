@@ -37,6 +37,15 @@ cascode has to settle. A code is valid only after a search
 that ended without `fail`; any other `en` calibrates, and a sleep without a
 valid code powers everything down.
 
+Beside the transistors, `model/scout_bias_model.sv` is a timed, real-number
+model of the analog blocks around the logic itself, with the IP's ports, for a
+chip's simulation in Icarus. Its parameters come from block simulations that
+the `model` bench makes at the corner (`model/params_typ.txt` at typ), and that
+bench holds the model's calibrated output to the transistors'. The logic has its
+own self-checking bench and reset test around the model, and each logic block
+goes through the kit's stock OpenROAD flow (`flow/`). The datasheet is
+`doc/datasheet.rst`.
+
 ```
             vdd                                    vref (vdd - 0.4 V)
              |                                       |
@@ -72,53 +81,26 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 
 ## Results
 
-The figures below are from a local run of `.ci/run` on a clean clone of
-commit 8fc5acd (2026-12-21, 8 cores), read from `build/signoff/*/spec/values.csv`.
-The view column says what was simulated: "extracted" where the bench holds
-the drawn array (the reduced view of Magic's extraction, `make extract`, with
-every other block schematic), "schematic" for the block benches. The corners
-are the locked ones: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and
-fast (ff, 1.32 V, 85 C). Three figures are given in corner order. Every item
-that is not met or not built stands in `signoff/pending`, with its figure.
+The table is made by `make results` (`doc/results.py`) from one sign-off run's
+`spec/values.csv`, with each row's limit from the configurations; the
+datasheet includes the same table. The view says what was simulated:
+"extracted" where the bench holds the drawn array (the reduced view of
+Magic's extraction, `make extract`, every other block schematic), "schematic"
+for block benches, and "configured netlists" for benches of the logic, its
+flow and the model. The corners are the locked ones: typ (tt, 1.2 V, 27 C),
+slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). "Worst" is the value
+closest to, or furthest past, its limit. Every item that is not met or not
+built stands in `signoff/pending` with its figure. The crossing runs, with
+both ends of the clock range, are in the design notes (Crossing runs).
 
-| Figure | Limit | Result | View |
-|---|---|---|---|
-| Calibrated output error at done | within 3% | -0.23%, +0.89%, +0.47% | extracted |
-| Same, 10 mismatch samples a corner | within 3% (stretch 1.5%) | -0.55 to +1.00% (fast sample 8) | extracted |
-| Enable to done | at most 10 us (stretch 5) | 8.93, 9.08, 8.43 us | extracted |
-| Output at done against 3 us later | within 0.1% | +0.08%, -0.06%, +0.10% | extracted |
-| Array output 300 ns after the dump turns off | within 0.2% | +0.00%, -0.24% (pending), +0.12% | extracted |
-| `recal` from a running circuit, read at the second done | within 3%, `fail` low | -0.17%, +0.82%, +0.46%, `fail` low | extracted |
-| `fail` with `iref` open, with `vref` at vdd | 1 | 1 at every corner, both | extracted |
-| Output error 2 us after wake-up | at most 3% | 0.25%, 0.46%, 0.12% | extracted |
-| Output shift over 1.08 to 1.32 V, code from 1.2 V | at most 1.5% | 0.02%, 0.19%, 0.81% | extracted |
-| DNL, 20 mismatch samples a corner, array with its bias | at most 0.9 LSB | 0.18 to 0.68 LSB (slow sample 6) | extracted |
-| DNL of the drawn array alone, 5 mismatch samples at typ | at most 0.9 LSB | 0.29 to 0.46 LSB | extracted |
-| Supply current in hold, logic as kit cells | at most 3 uA | 1.32, 0.99, 2.86 uA | extracted |
-| Power while calibrating | at most 170 uW | not measured with the logic as transistors (pending); at typ the analog blocks 50.6 uW, and with the logic read off the kit Liberty 124.7 uW | extracted |
-| Bias generator start-up | at most 2 us | 1.34, 1.42, 1.48 us | schematic |
-| Bias generator loop phase margin | at least 60 deg | 72.8, 75.2, 71.6 deg | schematic |
-| Bias generator hold current, typ | at most 0.45 uA | 0.36 uA | schematic |
-| Bias generator powered down | at most 10 nA | 0.21, 0.06, 6.49 nA | schematic |
-| Bias line sensitivity | within 4 %/V | -0.66, -1.90, +0.49 %/V | schematic |
-| Array output loop phase margin | at least 60 deg | 63.3, 65.4, 62.1 deg | extracted |
-| Array output settling to 0.1% after a 0.4 V step | at most 200 ns | 116, 132, 117 ns | extracted |
-| Ramp ratio error, with every load | within 0.2% | -0.12%, -0.15%, +0.02% | schematic |
-| Ramp reset and IR residue, ramp leakage | within 0.1% each | at most 0.008%, 0.015% | schematic |
-| Comparator delay at 0.8 V/us, bias 40% low | at most 40 ns | 11.0, 12.6, 8.8 ns; 12.8, 14.5, 10.2 ns | schematic |
-| Comparator on, typ; powered down | at most 10 uA; 10 nA | 8.60 uA; 3.6, 1.0, 9.2 nA | schematic |
-| Comparator offset after auto-zero, sigma of 10 samples | at most 0.3 mV | 0.088, 0.098, 0.124 mV | schematic |
-| Timing path skew, 3 sigma of 10 samples | within 1.08 ns | -0.76 ns at worst | schematic |
-| Arbiter: first of two requests 50 ps apart, never both | granted; never | met at every corner | schematic |
-
-The crossing runs, with both ends of the clock range, are in the design
-notes (Crossing runs). The hold current at fast, 2.86 uA, is within the
-specification's 3 uA but above the 2.7 uA that the revised plan aims at.
+<!-- results: made by doc/results.py -->
+<!-- end of results -->
 
 ## Building and testing
 
-The project needs ngspice 45, Icarus Verilog, yosys, OpenSTA (`sta`), Magic, Netgen,
-KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+The project needs ngspice 45, Icarus Verilog, yosys, OpenROAD with its flow
+scripts under `$FLOW_HOME`, OpenSTA (`sta`), Magic, Netgen, KLayout, Python 3
+with pytest and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -129,7 +111,13 @@ KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 | `make extract` | extracts the drawn array (`signoff extract`) and writes the reduced view that the whole-circuit benches simulate (`layout/reduce_extracted.py`) |
 | `make crossings` | the block and whole-circuit benches at the crossings of the ranges and at both ends of the clock range, outside CI; results in the design notes |
 | `make picture` | redraws `doc/dac_array.png` from that layout with KLayout |
-| `make test` | the unit tests of the measures, the logic's Icarus smoke bench, and `signoff run` whole on `signoff/scout_bias.toml` and `signoff/scout_bias_array.toml`, after printing `signoff/pending`; `.ci/run` calls it |
+| `make flow` | both logic blocks through the kit's stock OpenROAD flow (`flow/run.sh`), routed and timed at slow and fast, into `build/flow` |
+| `make logic-bench` | the logic's self-checking bench and reset test around the model, in Icarus |
+| `make model-vvp` | builds the model's one-calibration bench, `build/model/model_calibrate.vvp` (`+iref=`, `+scout_bias_params=`, `+scout_bias_seed=`) |
+| `make model-accuracy` | 1,002 model calibrations over mismatch, `iref` and the three corners' parameters, outside CI; writes `doc/model_accuracy.png` |
+| `make datasheet` | the datasheet's curves from a sign-off run (`DATASHEET_RUN`, `DATASHEET_LABEL`, `DATASHEET_OUT`), into `build/datasheet` unless told |
+| `make results` | the results table of this README and of the datasheet from the same run |
+| `make test` | the unit tests of the measures, the logic's Icarus smoke bench, `signoff run` whole on `signoff/scout_bias.toml` and `signoff/scout_bias_array.toml` after printing `signoff/pending`, and the datasheet's curves from that run into `build/datasheet`; `.ci/run` calls it |
 
 Run times in the local `.ci/run` of 8fc5acd (wall time of each run with eight
 in parallel): a calibration on the extracted array about 4 minutes, a DNL
@@ -148,8 +136,10 @@ say where the time goes; CI is over the 30 minutes on 8 cores aimed at.
 | cells/ | one leaf block a file, the arbiter as kit-cell SystemVerilog, and the top level `scout_bias.spice` with its co-simulation wrapper |
 | benches/ | ngspice decks, the shared bench stimulus, `measure.py`, which turns the decks' raw measures into figures, the power bench `power.py` and its `sta` script |
 | rtl/ | the logic, its co-simulation wrapper, the yosys scripts and `logic.mk` |
-| tb/ | the logic's Icarus smoke bench, and the gate-level bench that records the logic's switching for the power bench |
+| model/ | the real-number model, its parameter files at the three corners (written by the model bench), its make fragment and the accuracy run |
+| tb/ | the logic's Icarus smoke bench, its self-checking bench and reset test around the model, the model's one-calibration bench, and the gate-level bench that records the logic's switching for the power bench |
+| flow/ | the OpenROAD flow script, each logic block's configuration and SDC, and the routed timing and report scripts |
 | layout/ | the Magic script of the drawn DAC array and the KLayout script of its picture |
 | signoff/ | the configurations (whole circuit, drawn array), the copies of the locked limits and `pending` |
-| doc/ | design review, design notes and the picture of the drawn array |
-| tests/ | unit tests of the measures, and the planted faults in `faults/` |
+| doc/ | datasheet with its curves, design review, design notes, and the scripts of the curves and the results table |
+| tests/ | unit tests of the measures, test inputs in `cases/`, and the planted faults in `faults/` |
