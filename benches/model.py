@@ -17,6 +17,8 @@ from power import prepare, run  # noqa: E402
 DECKS = ["model_calibrate.sp", "model_ramps.sp", "model_comparator.sp", "model_settle.sp", "model_leakage.sp",
          "model_array.sp", "model_units.sp"]
 PARALLEL = 3
+# the reference current of the model's calibration and of the transistors' (benches/model_calibrate.sp)
+IREF = 20e-6
 UNITS_FULL_SCALE = 255
 SWING = 0.4
 # The nominal bench has no mismatch. The comparator's residual offset sigma is the comparator_offset
@@ -228,6 +230,12 @@ def agreement(model, transistor):
     return abs(model["iout_ua"] - reference) / reference * 100
 
 
+def model_error(model, iref):
+    """The model's calibrated output at done against iref / 10, in %."""
+    positive("reference current", iref)
+    return (model["iout_ua"] * 1e-6 / (iref / 10) - 1) * 100
+
+
 def mismatch_header(text):
     """The header with the kit's MOS mismatch sections in place of the corner's; a header of a
     mismatch sample has them already."""
@@ -259,7 +267,7 @@ def build_model(folder, root):
 
 def model_calibration(vvp, folder, supply):
     """One calibration of the model on params.txt, at 20 uA and the corner's supply."""
-    return run(["vvp", "-n", str(vvp), f"+scout_bias_params={Path(folder, 'params.txt')}", "+iref=20e-6",
+    return run(["vvp", "-n", str(vvp), f"+scout_bias_params={Path(folder, 'params.txt')}", f"+iref={IREF:g}",
                 f"+vdd={supply}"], folder, "model_calibrate_model.log")
 
 
@@ -298,7 +306,7 @@ def main():
                    "model_code": model["code"], "transistor_code": transistor["code"],
                    "model_fail": model["fail"], "transistor_fail": transistor["fail"],
                    "model_done_us": model["done_us"], "transistor_done_us": transistor["done_us"],
-                   "agreement_pct": agreement(model, transistor)}
+                   "model_error_pct": model_error(model, IREF), "agreement_pct": agreement(model, transistor)}
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

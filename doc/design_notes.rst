@@ -1649,20 +1649,20 @@ discharged.
      - 121, 1.9966 uA
      - 0.12
    * - slow
-     - 192, 2.4193 uA
+     - 158, 1.9919 uA
      - 160, 2.0164 uA
-     - 19.98
+     - 1.21
    * - fast
      - 90, 2.0031 uA
      - 90, 2.0093 uA
      - 0.31
 
-``model_match`` is judged at typ only. At slow the model's array current
-steps up ``t_bias`` after ``pwr``, 3.29 us, past the first ramp, released
-2.2 us after ``pwr``; the transistor current is then at 96% of its final
-value and climbs slowly into 1%, so the transistors search correctly while
-the model sees no array current through the first two ramps and keeps bits 7
-and 6. This is the model's treatment of the start-up, not the circuit's (open).
+``model_match`` is judged at typ only. The slow row is from a run with the
+model's first-order start-up (the first runs, with the current stepping up at
+``t_bias``, ended at 192; see "Slow-corner search ended at code 192 in the
+model" above). At slow the transistors end two codes above the model, as
+their calibration does (+0.82% at done); the model does not explain those
+two codes (open).
 At fast both end at code 90 and the transistors' output is 0.31% higher than
 the model's.
 
@@ -1723,7 +1723,8 @@ Accuracy of the model over 1,002 chips
    k mod 3, which is how supply, process and temperature (-20, 27, 85 C)
    enter, and a reference current stepped over 18 to 22 uA within each
    corner. It prints the error at ``done`` against iref / 10 and draws
-   ``doc/model_accuracy.png``. Run of 2026-12-21 on the parameters above:
+   ``doc/model_accuracy.png``. Run of 2026-12-21 on the parameters above,
+   with the model's first-order start-up:
 
    .. list-table::
       :header-rows: 1
@@ -1732,18 +1733,19 @@ Accuracy of the model over 1,002 chips
         - Mean
         - 3 sigma
       * - all 1,002
-        - +7.23%
-        - 32.38%
+        - +0.10%
+        - 1.09%
       * - typ, 334
-        - -0.09%
-        - 0.71%
+        - -0.06%
+        - 0.77%
       * - slow, 334
-        - +21.35%
-        - 21.22%
+        - -0.06%
+        - 0.64%
       * - fast, 334
         - +0.43%
         - 1.03%
 
-   No chip set ``fail``. The slow third is wrong for the reason above, the
-   model's start-up step, and the figure over all chips with it; typ and
-   fast are the model's figures.
+   No chip set ``fail``; the worst chip read +1.12%. The model leaves out
+   what the transistors add at slow (two codes at the nominal chip, above)
+   and 0.31% at fast, so the transistors' own spread, 10 samples a corner in
+   the ``accuracy`` row, stays the figure that is judged.

@@ -68,8 +68,10 @@ def histogram(errors, figures, path, title):
     axes.set_title(title, fontsize=9)
     for value in (figures["mean_pct"] - figures["sigma3_pct"], figures["mean_pct"] + figures["sigma3_pct"]):
         axes.axvline(value, color="0.1", linestyle="--", linewidth=0.8)
-    figure.tight_layout()
-    figure.savefig(path)
+    figure.text(0.01, 0.01, "made by make model-accuracy from model/params_{typ,slow,fast}.txt; dashed: mean minus and plus 3 sigma",
+                fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, metadata={"Description": "made by make model-accuracy (model/accuracy.py)"})
 
 
 def main(arguments):

@@ -304,3 +304,15 @@ def test_mismatch_header_of_a_sample_kept():
 def test_main_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main() == 2
+
+
+def test_model_error_known_answer_and_sign():
+    assert model.model_error({"iout_ua": 2.02}, 20e-6) == pytest.approx(1.0)
+    assert model.model_error({"iout_ua": 1.98}, 20e-6) == pytest.approx(-1.0)
+    # against a tenth of the reference, not the reference itself
+    assert model.model_error({"iout_ua": 2.0}, 10e-6) == pytest.approx(100.0)
+
+
+def test_model_error_without_reference_fails():
+    with pytest.raises(measure.MeasureError):
+        model.model_error({"iout_ua": 2.0}, 0.0)
