@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, number, read_values, readout, supply_volts, table  # noqa: E402
-from power import prepare, run  # noqa: E402
+from power import run, simulate  # noqa: E402
 
 # longest first, so that the whole-circuit run starts at once
 DECKS = ["model_calibrate.sp", "model_ramps.sp", "model_comparator.sp", "model_settle.sp", "model_leakage.sp",
@@ -244,16 +244,6 @@ def mismatch_header(text):
     if count != 2:
         raise MeasureError(f"found {count} of the header's two MOS corner sections")
     return result
-
-
-def simulate(deck, folder, root, includes):
-    path = Path(folder, deck)
-    path.write_text(prepare(Path(root, "benches", deck).read_text(), root, includes))
-    log_name = deck.replace(".sp", ".log")
-    log = run(["ngspice", "-b", str(path)], folder, log_name)
-    if re.search(r"^\s*(Error|error)\b|simulation aborted|timestep too small", log, re.M):
-        raise MeasureError(f"{deck} failed, see {log_name}")
-    return log
 
 
 def build_model(folder, root):

@@ -1703,14 +1703,17 @@ Measure levels in a control section
 Planted fault: the gate line's boost mirror
    ``tests/faults/bias_boost_mirror.patch`` gives the boost mirror m=22 in
    place of m=225. ``t_bias`` moves from 1.81 to 4.91 us, past the first
-   ramp; the transistors end at code 128 (2.111 uA, +5.5%) and the model at
-   240 (3.947 uA), an agreement of 87% (model bench, typ, development run on
-   a copy with the patch). The fault aims at ``model_match``, which is judged
-   at typ alone, so the fault costs one model bench run, about 3 minutes,
-   where ``function_corners`` would cost three whole-circuit runs. It is
-   caught through the model's step at ``t_bias``: a model that followed the
-   rise would end nearer the transistors' code 128, and ``function_typ``
-   (+5.5% against 3%) would then be the row to aim at.
+   ramp, and the array current is at about 84% when the first ramp is
+   released. With the model's first step at ``t_bias`` the model kept every
+   high bit and ended at 240 against the transistors' 128, so the fault
+   first aimed at ``model_match``. With the first-order start-up the model
+   follows the transistors (both at 128, 2.107 and 2.111 uA, agreement
+   0.18%, model bench, typ, development run on a copy with the patch), so
+   ``model_match`` no longer catches it. The fault now aims at
+   ``model_function``, the model's own calibrated error at typ against 3%,
+   which the patch takes to +5.4%: the slip reaches the row through the
+   model's parameter ``t_bias``. It costs one model bench run, about
+   3 minutes.
 
 The model bench took 2 min 53 s wall and 5 min 23 s of CPU at typ (3 min 33
 s and 2 min 49 s at slow and fast), on a machine shared with other runs;
