@@ -656,6 +656,15 @@ Hold current at fast over 3 uA with the routed hold block
    0.902 uA; the flow's area mapping still uses 51 ``nand2`` and 25
    ``inv`` against its 28 and 14.
 
+Routed hold block stopped at typ with 'timestep too small'
+   In the first CI run with the routed hold block, its deck in the power
+   bench stopped at 610 ns at typ, at the wake latch (the a21o fed back on
+   itself) as ``sleep`` rose; slow and fast ran. The netlist had no wire on
+   any net. Each routed net now carries its capacitance from the flow's own
+   extraction (``flow/wire_caps.py``: the slow corner's SPEF less its 1.1,
+   coupling counted to ground, 226 nets, 961 fF in all), and the deck runs
+   at typ: 23.3 nA in hold (development run of the deck alone).
+
 Array and whole circuit
 -----------------------
 
@@ -904,6 +913,43 @@ Sign-off over its 30 minutes (open)
    therefore not where most points go, contrary to the estimate above, and
    8% was not worth a bench clock that no longer looks like a clock. The
    edges stay at 1 ns.
+
+Hold current at fast against the plan's 2.7 uA (open)
+   The revised plan budgets 2.3 uA for hold at fast and asks for 2.7 uA at
+   most; the specification's limit is 3 uA. With the hold block as the flow
+   leaves it the power bench reads 2.955 uA at fast (development run,
+   2026-12-21). A copy of the power bench's circuit deck with a meter on
+   each block's supply split the analog 1.957 uA as follows (fast,
+   development run of the same day, code 90):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Hold current at fast
+      * - bias generator, the gate line's 48-unit replica current included
+        - 1.536 uA
+      * - array control: the booster's two 63 nA branches, 35 switch drivers
+        - 0.275 uA
+      * - ramps
+        - 0.057 uA
+      * - array
+        - 0.039 uA
+      * - arbiter (kit cells)
+        - 0.033 uA
+      * - comparators, both
+        - 0.017 uA
+      * - logic: hold block as routed, header off
+        - 0.998 uA
+
+   The bias generator's nominal 1.2 uA (core 0.2, amplifier 0.05, replica
+   0.75, cascode gate 0.1) runs about 28% high at fast, where the beta
+   multiplier's resistor is at its low end and the mobility at 85 C lower.
+   The replica is kept at 48 units for the hand-over. The cascode gate's
+   0.1 uA branch is idle in hold (the dump and the reference cascode are off)
+   but switching it off at the hand-over would kick the mirror gate before
+   ``done``, as the comparator tap once did by 0.86 mV. No attempt at the
+   2.7 uA was made; the row is met at 3 uA with 45 nA to spare.
 
 Reference and supply
 --------------------

@@ -43,14 +43,16 @@ $(HOLD_ROUTED): rtl/scout_bias_hold.sv flow/run.sh flow/common.mk flow/hold.mk f
                 flow/post_cts.tcl flow/tracks.tcl flow/fastroute.tcl
 	flow/run.sh hold > build/flow_hold.log 2>&1 || { tail -n 20 build/flow_hold.log; exit 1; }
 
-$(LOGIC_BUILD)/scout_bias_hold_routed.spice: $(HOLD_ROUTED) flow/hold_spice.ys rtl/kit_spice.py \
+# with each routed net's capacitance from the flow's own extraction (the slow corner's, less its 1.1)
+$(LOGIC_BUILD)/scout_bias_hold_routed.spice: $(HOLD_ROUTED) flow/hold_spice.ys rtl/kit_spice.py flow/wire_caps.py \
                                              $(LOGIC_BUILD)/kit_cells.v $(LOGIC_BUILD)/scout_bias_logic_gates.spice
 	yosys -q -s flow/hold_spice.ys > /dev/null
-	python3 rtl/kit_spice.py netlist $(LOGIC_STDCELL) $(LOGIC_BUILD)/scout_bias_hold_routed.yosys.sp $@ \
-	    scout_bias_hold scout_bias_hold_routed \
+	python3 rtl/kit_spice.py netlist $(LOGIC_STDCELL) $(LOGIC_BUILD)/scout_bias_hold_routed.yosys.sp \
+	    $(LOGIC_BUILD)/scout_bias_hold_routed.cells.spice scout_bias_hold scout_bias_hold_routed \
 	    $$(sed -n 's/^\.subckt scout_bias_hold_gates //p' $(LOGIC_BUILD)/scout_bias_logic_gates.spice) \
 	    > $(LOGIC_BUILD)/scout_bias_hold_routed.count
 	tail -n 1 $(LOGIC_BUILD)/scout_bias_hold_routed.count
+	python3 flow/wire_caps.py build/flow/hold/6_final_slow.spef 1.1 $(LOGIC_BUILD)/scout_bias_hold_routed.cells.spice $@
 
 # arbiter, kit-cell instances
 build/cells/arbiter.spice: cells/arbiter.sv rtl/synth_arbiter.tcl rtl/kit_spice.py $(LOGIC_BUILD)/kit_cells.v
