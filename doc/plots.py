@@ -128,17 +128,20 @@ def draw(run, label, out):
 
     # linearity, nominal and mismatch samples
     figure, (dnl_axis, inl_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 5))
-    folders = sorted(Path(spec, "dnl").glob("typ_sample_*"), key=lambda folder: int(folder.name.split("_")[-1]))
-    for folder in [Path(spec, "dnl", "typ")] + folders:
+    # the dnl row runs mismatch samples alone; a nominal run, where there is one, is drawn on top
+    samples = sorted(Path(spec, "dnl").glob("typ_sample_*"), key=lambda folder: int(folder.name.split("_")[-1]))
+    nominal = [Path(spec, "dnl", "typ")] if Path(spec, "dnl", "typ").is_dir() else []
+    if not samples + nominal:
+        raise MeasureError(f"no DNL run at typ in {spec / 'dnl'}")
+    for folder in samples + nominal:
         dnl, inl = linearity_curves(read(folder / "dnl_codes.txt"))
-        nominal = folder.name == "typ"
-        style = {"color": "C0", "linewidth": 1.2, "zorder": 3} if nominal else {"color": "0.7", "linewidth": 0.5}
+        style = {"color": "C0", "linewidth": 1.2, "zorder": 3} if folder.name == "typ" else {"linewidth": 0.6}
         dnl_axis.plot(range(1, len(dnl) + 1), dnl, **style)
         inl_axis.plot(range(len(inl)), inl, **style)
     dnl_axis.set_ylabel("DNL, LSB")
     inl_axis.set_ylabel("INL, LSB")
     inl_axis.set_xlabel("code")
-    dnl_axis.set_title(f"Linearity: nominal (blue) and {len(folders)} mismatch samples (grey)")
+    dnl_axis.set_title(f"Linearity at typ: {len(samples)} mismatch samples" + (", nominal in blue" if nominal else ""))
     for axis in (dnl_axis, inl_axis):
         axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
