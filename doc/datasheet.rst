@@ -173,6 +173,9 @@ reason and best figure.
 Power and current in each state
 -------------------------------
 
+From the local run of ``.ci/run`` on a clean clone of 7ade2cf (2026-12-21),
+the drawn array extracted. The output's own 2 uA is not counted.
+
 .. list-table::
    :header-rows: 1
 
@@ -181,52 +184,59 @@ Power and current in each state
      - slow
      - fast
      - Source
-   * - Calibrating, analog blocks
-     - POWER_CAL_ANALOG
-     -
-     -
-     - power bench, logic co-simulated, drawn array extracted
+   * - Calibrating, analog blocks, en to done
+     - 50.6 uW
+     - 34.0 uW
+     - 73.3 uW
+     - power bench, logic co-simulated
    * - Calibrating, logic read off the kit's typical Liberty
-     - POWER_CAL_LOGIC
+     - 74.1 uW
      -
      -
-     - power bench, the logic's gate-level switching through the same calibration
+     - power bench: the logic's gate-level switching through the same calibration, read by ``sta``
    * - Calibrating, whole, logic as transistors
      - not measured
      -
      -
-     - the logic as kit-cell transistors takes about three hours a calibration; see the design notes
-   * - Hold, logic as kit-cell transistors
-     - HOLD_TYP
-     - HOLD_SLOW
-     - HOLD_FAST
-     - power bench
+     - the logic as kit-cell transistors takes about three hours a calibration; with the Liberty
+       figure above the whole is 124.7 uW against 170 uW
+   * - Hold, clock running
+     - 1.326 uA
+     - 0.986 uA
+     - 2.956 uA
+     - power bench: analog blocks co-simulated, the hold block as the flow leaves it in kit-cell
+       transistors (23.3 nA, 2.7 nA and 0.999 uA of it), the header off
    * - Sleep with a kept code, analog blocks
-     - SLEEP_TYP
-     - SLEEP_SLOW
-     - SLEEP_FAST
-     - wake-up bench; the hold block adds its hold leakage
-   * - Powered down, bias generator; each comparator
-     - POWERED_DOWN_TYP
-     - POWERED_DOWN_SLOW
-     - POWERED_DOWN_FAST
+     - 1.242 uA
+     - 0.933 uA
+     - 1.879 uA
+     - wake-up bench; the hold block adds its hold leakage above
+   * - Powered down: bias generator; each comparator
+     - 0.21 nA; 3.6 nA
+     - 0.06 nA; 1.0 nA
+     - 6.49 nA; 9.20 nA
      - block benches; the whole circuit powered down is not measured as one
 
 Curves
 ------
 
-Every plot is drawn by ``make datasheet`` (``doc/plots.py``) from the data
-files of one sign-off run, named on the plot.
+Every plot but the model's and the layout's is drawn by ``make datasheet``
+(``doc/plots.py``) from the data files of one sign-off run, the local run of
+``.ci/run`` on a clean clone of 7ade2cf, named on the plot; the committed PNGs
+were made by ``python3 doc/plots.py RUN "local CI run of 7ade2cf" doc``. The
+model's histogram is made by ``make model-accuracy`` and the layout's by
+``make picture``.
 
 .. image:: calibration.png
 
-A calibration at typ: both ramps, the code and the output up to 0.5 us past
-``done`` (dashed).
+A calibration at typ: both ramps, the kept code and the output up to 0.5 us
+past ``done`` (dashed). The code pins show the kept code, which is loaded
+when the search ends.
 
 .. image:: linearity.png
 
-DNL and INL of the array with its bias over the 256 codes, at typ, nominal
-and the mismatch samples.
+DNL and INL of the array with its bias over the 256 codes, at typ, the 20
+mismatch samples of the ``dnl`` row.
 
 .. image:: output_range.png
 
@@ -240,8 +250,13 @@ A wake-up with the kept code after 0.5 us of sleep; the row reads the output
 
 .. image:: model_accuracy.png
 
-The real-number model's calibrated error over the unit spread, ``iref`` from
-18 to 22 uA, the three corners and the mismatch sigmas.
+The real-number model's calibrated error over 1,002 chips: unit and
+comparator mismatch, ``iref`` from 18 to 22 uA, and the parameters of the
+three corners (``make model-accuracy``, run of 2026-12-21 on
+``model/params_*.txt``): mean +0.10%, 3 sigma 1.09%, worst +1.12%. The model
+leaves out what the transistors add at slow (two codes at the nominal chip,
++0.82% against the model's -0.4%) and 0.31% at fast, so the transistors'
+own spread, the ``accuracy`` row above, is the judged figure.
 
 .. image:: dac_array.png
 

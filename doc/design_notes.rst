@@ -914,6 +914,14 @@ Sign-off over its 30 minutes (open)
    8% was not worth a bench clock that no longer looks like a clock. The
    edges stay at 1 ns.
 
+   With the model, logic and flow benches added, the local ``.ci/run`` of
+   7ade2cf on a clean clone took 2,894 s (48 minutes): 2,537 s for the rows,
+   183 s for the three faults of the whole-circuit configuration, and the
+   rest for the build (the hold block's flow among it, about 1.7 minutes)
+   and the drawn array's configuration. Three attempts are recorded above
+   (a digital clock, a higher DC iteration limit, slower clock edges); the
+   aim stays unmet.
+
 Hold current at fast against the plan's 2.7 uA (open)
    The revised plan budgets 2.3 uA for hold at fast and asks for 2.7 uA at
    most; the specification's limit is 3 uA. With the hold block as the flow

@@ -8,6 +8,7 @@ between its results markers and into doc/results.rst, both marked as made from L
 import csv
 import io
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,14 +21,40 @@ class ResultsError(Exception):
     pass
 
 
-def rows_of(config):
-    """The [[spec]] rows of a configuration and the files it includes, in order."""
+def tables_of(config, key):
+    """The [[key]] tables of a configuration and the files it includes, in order."""
     data = tomllib.loads(Path(ROOT, config).read_text())
-    rows = []
+    found = []
     if "include" in data:
         for name in [data["include"]] if isinstance(data["include"], str) else data["include"]:
-            rows += rows_of(name)
-    return rows + data.get("spec", [])
+            found += tables_of(name, key)
+    return found + data.get(key, [])
+
+
+def rows_of(config):
+    return tables_of(config, "spec")
+
+
+def holds_array(bench):
+    """Whether a bench simulates the drawn array: a command that lists it, or a deck with an instance of
+    it or of a level above it."""
+    if "command" in bench:
+        return "dac_array" in bench.get("cell", [])
+    deck = Path(ROOT, bench["deck"]).read_text()
+    return re.search(r"^[X+].*\s(scout_bias|scout_bias_core|dac_array)\s*$", deck, re.M | re.I) is not None
+
+
+# signoff's names of what was simulated; in the models configuration it calls every row's netlist
+# schematic, though the drawn array is simulated extracted wherever a bench holds it
+VIEWS = {"layout": "extracted", "configured": "logic or flow"}
+
+
+def view(netlist, bench):
+    if netlist == "schematic":
+        return "extracted array" if bench is not None and holds_array(bench) else "schematic"
+    if netlist not in VIEWS:
+        raise ResultsError(f"unknown netlist {netlist!r}")
+    return VIEWS[netlist]
 
 
 def figures(text):
@@ -67,10 +94,10 @@ def limit_text(row):
     return f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
 
 
-def judge(row, values, pending):
+def judge(row, values, pending, bench=None):
     """One table line: the worst value, where it was, the range, the view and the status."""
     worst = min(values, key=lambda item: margin(row, item[1]))
-    views = sorted({item[3] for item in values})
+    views = sorted({view(item[3], bench) for item in values})
     least, greatest = min(item[1] for item in values), max(item[1] for item in values)
     met = margin(row, worst[1]) >= 0
     status = "met" if met else "missed"
@@ -102,9 +129,10 @@ def table(runs, pending):
         if not values_file.is_file():
             raise ResultsError(f"{values_file} is missing")
         found = figures(values_file.read_text())
+        benches = {bench["name"]: bench for bench in tables_of(config, "bench")}
         for row in rows_of(config):
             if row["name"] in found:
-                lines.append(judge(row, found[row["name"]], pending))
+                lines.append(judge(row, found[row["name"]], pending, benches.get(row["figure"].split(".")[0])))
             else:
                 lines.append({"about": row.get("about", row["name"]), "limit": limit_text(row),
                               "unit": row.get("unit", ""), "worst": "none", "where": "", "range": "",

@@ -97,9 +97,9 @@ def test_missing_file_fails(tmp_path):
 
 
 VALUES = """row,where,value,unit,netlist
-gain,typ,1.0,uA,extracted
-gain,slow,2.5,uA,extracted
-gain,fast,-0.5,uA,extracted
+gain,typ,1.0,uA,layout
+gain,slow,2.5,uA,layout
+gain,fast,-0.5,uA,layout
 band,typ,0.9,%,schematic
 band,fast,-2.8,%,schematic
 """
@@ -147,3 +147,17 @@ def test_pending_rows_and_markers():
     assert placed.startswith("a\n") and placed.endswith("\nb\n") and "old" not in placed and "run X" in placed
     with pytest.raises(results.ResultsError):
         results.place("no markers here\n", block)
+
+
+def test_view_names():
+    # the models configuration's "schematic" is the extracted array where the bench holds it
+    assert results.view("schematic", {"name": "power", "command": "x", "cell": ["bias_gen", "dac_array"]}) == \
+        "extracted array"
+    assert results.view("schematic", {"name": "logic", "command": "x"}) == "schematic"
+    assert results.view("schematic", {"name": "calibrate", "deck": "benches/calibrate.sp"}) == "extracted array"
+    assert results.view("schematic", {"name": "bias_dc", "deck": "benches/bias_dc.sp"}) == "schematic"
+    assert results.view("layout", None) == "extracted"
+    with pytest.raises(results.ResultsError):
+        results.view("gds", None)
+    # a deck that includes the top level for its logic alone holds no array
+    assert results.view("schematic", {"name": "logic_cosim", "deck": "benches/logic_cosim.sp"}) == "schematic"
