@@ -135,7 +135,7 @@ def draw(run, label, out):
         raise MeasureError(f"no DNL run at typ in {spec / 'dnl'}")
     for folder in samples + nominal:
         dnl, inl = linearity_curves(read(folder / "dnl_codes.txt"))
-        style = {"color": "C0", "linewidth": 1.2, "zorder": 3} if folder.name == "typ" else {"linewidth": 0.6}
+        style = {"color": "C0", "linewidth": 1.2, "zorder": 3} if folder.name == "typ" else {"color": "0.4", "linewidth": 0.5, "antialiased": False}
         dnl_axis.plot(range(1, len(dnl) + 1), dnl, **style)
         inl_axis.plot(range(len(inl)), inl, **style)
     dnl_axis.set_ylabel("DNL, LSB")
