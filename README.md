@@ -92,8 +92,11 @@ configuration), "schematic" for block benches without the array,
 the logic's bench in Icarus and its OpenROAD flow. The corners are the locked ones: typ (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). "Worst" is the value
 closest to, or furthest past, its limit. Every item that is not met or not
-built stands in `signoff/pending` with its figure. The crossing runs, with
-both ends of the clock range, are in the design notes (Crossing runs).
+built stands in `signoff/pending` with its figure. That run ended `SIGNOFF
+OPEN` for the whole circuit, whose open rows are `cal_power` (not measured
+with the logic as transistors) and `handover_settle` (-0.24% at slow against
+0.2%), and `SIGNOFF PASS` for the drawn array. The crossing runs, with both
+ends of the clock range, are in the design notes (Crossing runs).
 
 <!-- results: made by doc/results.py -->
 Made by `doc/results.py` from the local run of .ci/run on a clean clone of 7ade2cf (2026-12-21, 8 cores, 2,894 s).
