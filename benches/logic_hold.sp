@@ -6,7 +6,7 @@ logic_hold: the hold block's kit cells as the flow leaves them, driven into hold
 .options method=gear reltol=1e-4
 
 * The sequencer's side of the hold block is driven as a search that ends at the given code: phase
-* lines released at 240 ns, code and held lines loaded at 300 ns, kept at 410 ns, the search cleared
+* lines released at 240 ns, code and held lines loaded at 300 ns, kept at 460 ns, the search cleared
 * at 510 ns and the sequencer put to sleep at 610 ns; from 700 ns its outputs are low, as they are
 * powered down. A whole calibration of both blocks as kit cells takes about 17 CPU-minutes a simulated
 * microsecond, three hours a corner.
@@ -15,7 +15,6 @@ Vsupply vdd_src vdd 0
 Vclk clk_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 Rclk clk_src clk 200
 Cclk clk 0 10f
-Vkeep keep 0 pwl(0 0 410n 0 411n {vdd} 460n {vdd} 461n 0)
 Vrst_n rst_n 0 pwl(0 0 100n 0 101n {vdd})
 Ven en 0 pwl(0 0 150n 0 151n {vdd})
 Vrecal recal 0 pwl(0 0)
@@ -27,15 +26,15 @@ Vaz_n az_n 0 pwl(0 0 240n 0 241n {vdd} 700n {vdd} 701n 0)
 Vsamp_n samp_n 0 pwl(0 0 240n 0 241n {vdd} 700n {vdd} 701n 0)
 Vrampsel_n rampsel_n 0 pwl(0 0 240n 0 241n {vdd} 700n {vdd} 701n 0)
 Vline_n line_n 0 pwl(0 0 240n 0 241n {vdd} 700n {vdd} 701n 0)
-Vtrial_0 trial_0 0 pwl(0 0 300n 0 301n {vdd*trial_0_level} 700n {vdd*trial_0_level} 701n 0)
-Vtrial_1 trial_1 0 pwl(0 0 300n 0 301n {vdd*trial_1_level} 700n {vdd*trial_1_level} 701n 0)
-Vtrial_2 trial_2 0 pwl(0 0 300n 0 301n {vdd*trial_2_level} 700n {vdd*trial_2_level} 701n 0)
-Vtrial_3 trial_3 0 pwl(0 0 300n 0 301n {vdd*trial_3_level} 700n {vdd*trial_3_level} 701n 0)
-Vtrial_4 trial_4 0 pwl(0 0 300n 0 301n {vdd*trial_4_level} 700n {vdd*trial_4_level} 701n 0)
-Vtrial_5 trial_5 0 pwl(0 0 300n 0 301n {vdd*trial_5_level} 700n {vdd*trial_5_level} 701n 0)
-Vtrial_6 trial_6 0 pwl(0 0 300n 0 301n {vdd*trial_6_level} 700n {vdd*trial_6_level} 701n 0)
-Vtrial_7 trial_7 0 pwl(0 0 300n 0 301n {vdd*trial_7_level} 700n {vdd*trial_7_level} 701n 0)
-Vuse_trial use_trial 0 pwl(0 0)
+Vtrial_n_0 trial_n_0 0 pwl(0 0 300n 0 301n {vdd*(1-trial_0_level)} 700n {vdd*(1-trial_0_level)} 701n 0)
+Vtrial_n_1 trial_n_1 0 pwl(0 0 300n 0 301n {vdd*(1-trial_1_level)} 700n {vdd*(1-trial_1_level)} 701n 0)
+Vtrial_n_2 trial_n_2 0 pwl(0 0 300n 0 301n {vdd*(1-trial_2_level)} 700n {vdd*(1-trial_2_level)} 701n 0)
+Vtrial_n_3 trial_n_3 0 pwl(0 0 300n 0 301n {vdd*(1-trial_3_level)} 700n {vdd*(1-trial_3_level)} 701n 0)
+Vtrial_n_4 trial_n_4 0 pwl(0 0 300n 0 301n {vdd*(1-trial_4_level)} 700n {vdd*(1-trial_4_level)} 701n 0)
+Vtrial_n_5 trial_n_5 0 pwl(0 0 300n 0 301n {vdd*(1-trial_5_level)} 700n {vdd*(1-trial_5_level)} 701n 0)
+Vtrial_n_6 trial_n_6 0 pwl(0 0 300n 0 301n {vdd*(1-trial_6_level)} 700n {vdd*(1-trial_6_level)} 701n 0)
+Vtrial_n_7 trial_n_7 0 pwl(0 0 300n 0 301n {vdd*(1-trial_7_level)} 700n {vdd*(1-trial_7_level)} 701n 0)
+Vuse_trial use_trial 0 pwl(0 0 300n 0 301n {vdd} 460n {vdd} 461n 0)
 Vsleep sleep 0 pwl(0 0 610n 0 611n {vdd} 700n {vdd} 701n 0)
 Vclear clear 0 pwl(0 0 510n 0 511n {vdd} 560n {vdd} 561n 0)
 Vpwr_next pwr_next 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
@@ -44,15 +43,15 @@ Vrnd_next rnd_next 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
 Vdone_next done_next 0 pwl(0 0 300n 0 301n {vdd} 700n {vdd} 701n 0)
 Vfail_next fail_next 0 pwl(0 0)
 
-Xhold vdd 0 clk keep rst_n en recal pwr boost cal ref_on rst_ramp az samp rampsel outsel rnd done
+Xhold vdd 0 clk rst_n en recal pwr boost cal ref_on rst_ramp az samp rampsel outsel rnd done
 + fail seg_0 seg_1 seg_2 seg_3 seg_4 seg_5 seg_6 seg_7 seg_8 seg_9 seg_10 seg_11 seg_12 seg_13
 + seg_14 seg_15 seg_16 seg_17 seg_18 seg_19 seg_20 seg_21 seg_22 seg_23 seg_24 seg_25 seg_26 seg_27
 + seg_28 seg_29 seg_30 bin_0 bin_1 bin_2 gseg_0 gseg_1 gseg_2 gseg_3 gseg_4 gseg_5 gseg_6 gseg_7
 + gseg_8 gseg_9 gseg_10 gseg_11 gseg_12 gseg_13 gseg_14 gseg_15 gseg_16 gseg_17 gseg_18 gseg_19
 + gseg_20 gseg_21 gseg_22 gseg_23 gseg_24 gseg_25 gseg_26 gseg_27 gseg_28 gseg_29 gseg_30 gbin_0
 + gbin_1 gbin_2 grnd code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 seq_clk seq_rst_n
-+ seq_sleep wake boost_n cal_n ref_on_n rst_ramp_n az_n samp_n rampsel_n line_n trial_0 trial_1
-+ trial_2 trial_3 trial_4 trial_5 trial_6 trial_7 use_trial sleep clear pwr_next outsel_next
++ seq_sleep wake boost_n cal_n ref_on_n rst_ramp_n az_n samp_n rampsel_n line_n trial_n_0 trial_n_1
++ trial_n_2 trial_n_3 trial_n_4 trial_n_5 trial_n_6 trial_n_7 use_trial sleep clear pwr_next outsel_next
 + rnd_next done_next fail_next scout_bias_hold_routed
 
 * outputs, a small gate load each; in hold they are static

@@ -1,8 +1,10 @@
 .subckt dac_driver vdd vss steer steer_b gate_on gate_off
-* narrow minimum-length devices leak least in this kit, 70 of these stay powered in hold
-XMsn steer_b steer vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMsp steer_b steer vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMgn gate_off gate_on vss vss sg13_lv_nmos w=0.15u l=0.13u
+* narrow minimum-length nmos leak least in this kit, 70 of these inverters stay powered in hold
+XMsn steer_b steer steer_foot vss sg13_lv_nmos w=0.15u l=0.13u  ; stacked, off for each unselected cell in hold
+XMsf steer_foot steer vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMsp steer_b steer vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off for each selected cell in hold, and a longer pmos leaks a tenth
+XMgn gate_off gate_on gate_foot vss sg13_lv_nmos w=0.15u l=0.13u  ; stacked, as XMsn
+XMgf gate_foot gate_on vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMgp gate_off gate_on vdd vdd sg13_lv_pmos w=0.15u l=2u  ; slow rise: the pull-down and guard wait until the gate switches are off, else they draw charge off the line through them
 .ends dac_driver
 
@@ -59,15 +61,15 @@ Xdrv_rnd vdd vss rnd rnd_b grnd grnd_b dac_driver
 
 * sleep pull-down driver
 XMpwn pwr_b pwr vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMpwp pwr_b pwr vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMpwp pwr_b pwr vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in hold
 
 * sum regulation
 * A unit's current rises about 0.5% for each 10 mV on its drain, even at L = 10 um, so the selected
 * cascode's gate is driven by a one-transistor booster that holds the sum node at a unit's Vgs.
 * booster_out and cascode_drive are joined by the level above; the stability bench breaks the loop there.
-XMrr reg_ref vgate vss vss sg13_lv_nmos w=0.5u l=10u m=4  ; 63 nA, a copy of four units
+XMrr reg_ref vgate vss vss sg13_lv_nmos w=0.5u l=10u m=2  ; 31 nA, a copy of two units, mirrored twice into the load
 XMrd reg_ref reg_ref vdd vdd sg13_lv_pmos w=0.5u l=4u
-XMrl booster_out reg_ref vdd vdd sg13_lv_pmos w=0.5u l=4u  ; booster load, same current
+XMrl booster_out reg_ref vdd vdd sg13_lv_pmos w=0.5u l=4u m=2  ; booster load, 63 nA
 XMrb booster_out sum vss vss sg13_lv_nmos w=0.5u l=2.5u  ; four units' W/L in a short gate, so the sum node stays light and the loop fast
 XCrb booster_out vss cap_cmim w=3u l=3u  ; 14 fF doubles the dominant pole's capacitance: crossover near 10 MHz, margin kept with the sum node's wire
 

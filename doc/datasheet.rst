@@ -13,7 +13,7 @@ search sets the code. At the final code the two slopes are equal, so the
 comparators' slope-dependent delay cancels. A rounding cell of half an LSB
 centres the error, the current is handed from ``ramp_dac`` to ``iout``, the
 unselected cells' gates are switched off the gate line, and the comparators,
-ramps and reference branch power down. ``done`` rises once the output is
+ramps, reference branch and arbiter power down. ``done`` rises once the output is
 within 0.1% of its final value.
 
 Block diagram
@@ -83,7 +83,7 @@ Ports
      - with ``done``: a ramp timeout, a reference comparator that fired within 5 cycles of a release, or a code of 0 or 255
    * - ``code[7:0]``
      - out
-     - the kept code
+     - the trial code while a search runs, then the kept code; valid with ``done``
 
 Operating conditions
 --------------------

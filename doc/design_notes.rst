@@ -280,10 +280,10 @@ and the phase flops) runs on ``vdd_seq`` behind the header ``seq_header``,
 which is off in hold and in sleep. The hold block stays on and keeps what
 the analog blocks and the pins need in hold. Every line that leaves the
 sequencer crosses into the hold block through a clamp. The lines that leave
-the logic are clamped low by a nor3 of the sequencer's inverted flop and the
-isolation on two inputs, and the internal signals are clamped high by a nand2
-with the release low, so a floating input never finds a path between the
-supplies, and the off network is a series pair.
+the logic and the trial code are clamped low by a nor3 of the sequencer's
+inverted flop and the isolation on two inputs, and the other internal signals
+are clamped high by a nand2 with the release low, so a floating input never
+finds a path between the supplies, and the off network is a series pair.
 
 .. list-table:: Storage of the hold block
    :header-rows: 1
@@ -295,7 +295,7 @@ supplies, and the off network is a series pair.
      - flops, loaded on every edge while the sequencer runs
      - the lines and pins that must stay in hold and sleep
    * - ``kept[7:0]``
-     - latches, open for the cycle after Finish
+     - latches, open while the sequencer applies a trial code and for the cycle after Finish
      - the code, read back on ``code`` and decoded onto the array
    * - ``seq_power``
      - flop on the falling edge
@@ -555,50 +555,50 @@ the clock at the hold block, and keep a bound of half a cycle through it with
 no hold, gating or recovery check: the clock input gate is closed while
 ``rst_n`` is low, and ``seq_power`` takes the wake flag on a falling edge as a
 synchroniser's first stage. The kept-code latches open on the sequencer's
-``keep`` flop rather than on a clock, and stay untimed with ``code``.
+``use_trial`` flop rather than on a clock, and stay untimed with ``code``.
 
-.. list-table:: Routed blocks (flow bench, development run of 4b1eddb; hold block from a development run of ``flow/run.sh hold`` with the smallest drives alone, 2026-12-21)
+.. list-table:: Routed blocks (flow bench, development run of 2026-12-21 on the design with the kept-code latches open through the search)
    :header-rows: 1
 
    * - Figure
      - Sequencer
      - Hold block
    * - Cells, fillers aside
-     - 463
-     - 198
+     - 461
+     - 159
    * - Clock buffers, tree loads
      - 9 ``buf_4``, 1 ``inv_1``
      - 3 ``buf_1``, 1 ``inv_1``
    * - Hold buffers (``dlygate4sd3_1``)
-     - 23
-     - 1
+     - 17
+     - 0
    * - Port buffers, repair buffers
-     - 36, 13
-     - 0, 1
+     - 35, 11
+     - 0, 1 ``buf_1``
    * - Tie cells, decaps
      - 1 ``tiehi``, 0
      - 1 ``tiehi``, 0
    * - Fillers (``fill_1``, ``fill_2``)
-     - 146, 2,324
-     - 65, 896
+     - 148, 2,211
+     - 50, 813
    * - Die
-     - 166 by 166 um
-     - 120 by 120 um
+     - 165 by 165 um
+     - 115 by 115 um
    * - Routing violations
      - 0
      - 0
    * - Worst slack, slow
-     - 0.217 ns
-     - 0.174 ns
+     - 0.247 ns
+     - 0.192 ns
    * - Worst slack, fast
-     - 0.029 ns
-     - 0.081 ns
+     - 0.047 ns
+     - 0.084 ns
    * - Flow time on one core
-     - 162 s (80 s of it detailed routing); 180 s in a later run
-     - 103 s
+     - 85 s
+     - 56 s
 
-The two blocks run side by side, one core each, and the bench took 2 min
-45 s (``signoff sim ... flow --corner typ``). Every slack above is a hold,
+The two blocks run side by side, one core each; the bench took 2 min 45 s
+in a run of 4b1eddb (``signoff sim ... flow --corner typ``). Every slack above is a hold,
 removal or boundary figure: the worst setup slack is over 9 ns at both
 corners. The worst fast figure is the sequencer's pass-through of a held line
 (``fail_held`` to ``fail_next``) against the hold block's 0.1 ns.
@@ -922,7 +922,7 @@ Sign-off over its 30 minutes (open)
    (a digital clock, a higher DC iteration limit, slower clock edges); the
    aim stays unmet.
 
-Hold current at fast against the plan's 2.7 uA (open)
+Hold current at fast against the plan's 2.7 uA
    The revised plan budgets 2.3 uA for hold at fast and asks for 2.7 uA at
    most; the specification's limit is 3 uA. With the hold block as the flow
    leaves it the power bench reads 2.955 uA at fast (development run,
@@ -956,8 +956,69 @@ Hold current at fast against the plan's 2.7 uA (open)
    The replica is kept at 48 units for the hand-over. The cascode gate's
    0.1 uA branch is idle in hold (the dump and the reference cascode are off)
    but switching it off at the hand-over would kick the mirror gate before
-   ``done``, as the comparator tap once did by 0.86 mV. No attempt at the
-   2.7 uA was made; the row is met at 3 uA with 45 nA to spare.
+   ``done``, as the comparator tap once did by 0.86 mV.
+
+   A meter on each kit cell of the routed hold block, held in hold at fast
+   with code 90, gave 0.999 uA, of which 223 nA in the 63 decoder o21ai, 169
+   nA in the seven flops, 125 nA in the eight latches and 181 nA in 51 nand2.
+   A kit gate leaks least with its off network a series pair: at ff, 1.32 V,
+   85 C a nand2 leaks 0.51 nA with both inputs low and 9.31 nA with both
+   high, an inverter 1.44 nA with its input low and 4.66 nA high, and a
+   closed ``dlhq`` storing a low level 14.9 nA with its input low and 21.7 nA
+   with it high.
+   The steps below are development runs of the power bench at fast
+   (2026-12-21), in order, each on top of the last.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Hold at fast
+        - Kept
+      * - As routed before
+        - 2.956 uA
+        -
+      * - Kept-code latches open through the search, so the decoder reads
+          them alone and the select between trial and kept code is gone; the
+          trial code enters through nor3 clamps, low in hold; no delay cell on
+          ``rst_n``. Hold block 198 to 159 cells, 0.999 to 0.856 uA
+        - 2.813 uA (the block's own deck with the analog 1.957 uA)
+        - yes
+      * - Booster reference of one unit (16 nA) mirrored four times into the
+          63 nA load, and the steering inverter's pmos at l = 0.5 um
+        - 2.715 uA
+        - reference no
+      * - Stacked nmos in both driver inverters, the ``pwr`` inverters' pmos
+          at l = 0.5 um, and a booster of three units (47 nA) with 10.5 fF
+        - 2.668 uA
+        - booster no
+      * - The booster back at 63 nA
+        - 2.696 uA
+        - yes
+      * - The arbiter behind a switch on ``cal`` (``arbiter_switch``)
+        - 2.664 uA
+        - yes
+      * - Booster reference of two units mirrored twice
+        - 2.690 uA (1.285 uA at typ, 0.958 uA at slow)
+        - yes
+
+   The 47 nA booster took ``done_settled`` at fast to +0.198% against 0.1%
+   (calibrate, fast), and was withdrawn. The one-unit reference moved the
+   calibration at slow from code 160 to 158 and ``done_settled`` to -0.133%:
+   its diode node, a quarter of the current into five units' gates, follows
+   the booster's output through the load's overlap and comes back in about
+   300 ns. Two units, twice mirrored, gave code 160 and -0.071% (calibrate,
+   slow). A 0.1 pF capacitor on that node to vdd instead left the booster
+   without its load through the search, and the calibration ended at code 224.
+
+   With the latches open through the search, the code pins show the trial
+   code while a search runs and the search's last trial after an aborted one,
+   where they kept the old code before; ``done`` is low then, and the kept
+   code is valid only with it. The arbiter decides only while ``cal`` is high;
+   behind a thick-oxide switch with 1 pF on its supply its rows are met at
+   every corner (arbiter bench, development runs), and its grants fall to vss
+   while it is off, which the sequencer, off or clearing its grant
+   synchronisers outside the ramps, never reads.
 
 Reference and supply
 --------------------

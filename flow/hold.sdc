@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set pins    [get_ports {rst_n en recal}]
-set direct  [get_ports {boost_n cal_n ref_on_n rst_ramp_n az_n samp_n rampsel_n line_n trial[*] use_trial keep sleep clear}]
+set direct  [get_ports {boost_n cal_n ref_on_n rst_ramp_n az_n samp_n rampsel_n line_n trial_n[*] use_trial sleep clear}]
 set passed  [get_ports {pwr_next outsel_next rnd_next done_next fail_next}]
 set held    [get_ports {seq_rst_n pwr outsel rnd done fail}]
 set analog  [get_ports {boost cal ref_on rst_ramp az samp rampsel seg[*] bin[*] gseg[*] gbin[*] grnd code[*]}]
@@ -26,8 +26,9 @@ set_load 0.01 [concat $held [get_ports wake]]
 # the wake flag's a21o holds itself through A1; the loop is cut there, which times nothing
 set_disable_timing -from A1 -to X [get_cells wake_latch]
 
-# The kept-code latches open on the sequencer's keep flop, not on a clock, and stay untimed with
-# the code pins; the trial code has been still for the 14 cycles of Finish when they open.
+# The kept-code latches open on the sequencer's use_trial flop, not on a clock; the trial code
+# passes through them while they are open, and they close in Hold, after the 14 still cycles of
+# Finish.
 
 set outside [at_mean_arrival clk]
 

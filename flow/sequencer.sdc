@@ -13,7 +13,7 @@ set_timing_derate -late 1.05
 # the hold block's flops, its clock gate and the analog blocks' kit-cell drivers
 set held   [get_ports {rst_n pwr_held outsel_held rnd_held done_held fail_held}]
 set async  [get_ports {en wake gnt_ref gnt_dac req_ref}]
-set direct [get_ports {boost_n cal_n ref_on_n rst_ramp_n az_n samp_n rampsel_n line_n trial[*] use_trial keep sleep clear}]
+set direct [get_ports {boost_n cal_n ref_on_n rst_ramp_n az_n samp_n rampsel_n line_n trial_n[*] use_trial sleep clear}]
 set passed [get_ports {pwr_next outsel_next rnd_next done_next fail_next}]
 set_driving_cell -lib_cell sg13g2_and2_1 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [concat $held $async]

@@ -84,6 +84,11 @@ def find_subckt(subckts, module, source):
 def kit_lines(kit, subckt, renamed, supply):
     counts, devices, lines = {}, 0, []
     for words in subckt["body"]:
+        # yosys joins two ports of one net with a zero-volt source
+        if words[0].upper().startswith("V") and [w.upper() for w in words[3:]] == ["DC", "0"]:
+            ends = [renamed.get(n, net_name(n)) for n in words[1:3]]
+            lines.append(f"V{words[0][1:]} {ends[0]} {ends[1]} 0")
+            continue
         instance, nets, cell = words[0], words[1:-1], words[-1]
         if cell not in kit:
             sys.exit(f"kit_spice: {cell} is not a kit cell")

@@ -18,9 +18,8 @@ module scout_bias_hold (
     input  logic        samp_n,
     input  logic        rampsel_n,
     input  logic        line_n,
-    input  logic [7:0]  trial,
+    input  logic [7:0]  trial_n,
     input  logic        use_trial,
-    input  logic        keep,
     input  logic        pwr_next,
     input  logic        outsel_next,
     input  logic        rnd_next,
@@ -82,8 +81,9 @@ module scout_bias_hold (
     else        seq_rst_n <= seq_power & sleep_off;
 
   // clamps
-  // Lines that leave the logic are low in hold: a nor3 of the sequencer's inverted flop and the
-  // isolation twice, so two off pmos in series set its leakage. Internal signals are high in hold:
+  // Lines that leave the logic and the trial code are low in hold: a nor3 of the sequencer's inverted
+  // flop and the isolation twice, so two off pmos in series set its leakage, and the kept-code
+  // latches see a low input, their least leaky state. The other internal signals are high in hold:
   // a nand2 with the release low, whose two off nmos in series leak least.
   logic       isolate;
   logic [7:0] phase, phase_n;
@@ -96,30 +96,30 @@ module scout_bias_hold (
   logic       line;
   assign {line, rampsel, samp, az, rst_ramp, ref_on, cal, boost} = phase;
 
-  logic [7:0]  trial_off;
-  logic [8:0]  command, command_off;
-  assign command = {clear, sleep, keep, use_trial, pwr_next, outsel_next, rnd_next, done_next, fail_next};
+  logic [7:0] trial;
   for (genvar i = 0; i < 8; i++) begin : clamp_trial
-    sg13g2_nand2_1 clamp (.Y(trial_off[i]), .A(trial[i]), .B(seq_rst_n));
+    sg13g2_nor3_1 clamp (.Y(trial[i]), .A(trial_n[i]), .B(isolate), .C(isolate));
   end
-  for (genvar i = 0; i < 9; i++) begin : clamp_command
+
+  logic [7:0] command, command_off;
+  assign command = {clear, sleep, use_trial, pwr_next, outsel_next, rnd_next, done_next, fail_next};
+  for (genvar i = 0; i < 8; i++) begin : clamp_command
     sg13g2_nand2_1 clamp (.Y(command_off[i]), .A(command[i]), .B(seq_rst_n));
   end
 
-  logic use_off, keep_off, pwr_off, outsel_off, rnd_off, done_off, fail_off;
-  assign {clear_off, sleep_off, keep_off, use_off, pwr_off, outsel_off, rnd_off, done_off, fail_off}
-      = command_off;
+  logic use_off, pwr_off, outsel_off, rnd_off, done_off, fail_off;
+  assign {clear_off, sleep_off, use_off, pwr_off, outsel_off, rnd_off, done_off, fail_off} = command_off;
 
   // held lines, loaded on every edge while the sequencer runs
   always_ff @(posedge seq_clk or negedge rst_n)
     if (!rst_n) {pwr, outsel, rnd, done, fail} <= '0;
     else if (seq_rst_n) {pwr, outsel, rnd, done, fail} <= ~{pwr_off, outsel_off, rnd_off, done_off, fail_off};
 
-  // kept code, open for the cycle after Finish while the decoder still reads the trial code
+  // kept code, open while the sequencer applies a trial code, so the decoder always reads the latch
   // The reset opens the latch while the clamped trial code is zero, so no gate sits on its input.
-  logic [7:0] kept, selected;
+  logic [7:0] kept;
   always_latch
-    if (!keep_off || !rst_n) kept = ~trial_off;
+    if (!use_off || !rst_n) kept = trial;
 
   // array code: thermometer of the five msbs, binary lsbs; every cell on the gate line while searching
   // Each steering and gate-line output is one o21ai fed by a predecode of the top two and the next
@@ -128,8 +128,7 @@ module scout_bias_hold (
   logic [2:0] low;
   logic [3:0] above_n, equal_n, above_line_n;
   logic [7:0] low_above_n;
-  assign selected    = use_off ? kept : ~trial_off;
-  assign {high, low} = selected[7:3];
+  assign {high, low} = kept[7:3];
   always_comb begin
     for (int k = 0; k < 4; k++) begin
       above_n[k]      = !(high > 2'(k));
@@ -143,7 +142,7 @@ module scout_bias_hold (
     sg13g2_o21ai_1 steer (.Y(seg[i]), .A1(equal_n[i / 8]), .A2(low_above_n[i % 8]), .B1(above_n[i / 8]));
     sg13g2_o21ai_1 gate (.Y(gseg[i]), .A1(equal_n[i / 8]), .A2(low_above_n[i % 8]), .B1(above_line_n[i / 8]));
   end
-  assign bin  = selected[2:0];
+  assign bin  = kept[2:0];
   assign gbin = bin | {3{line}};
   assign grnd = rnd | line;
   assign code = kept;

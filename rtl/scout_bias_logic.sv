@@ -32,8 +32,8 @@ module scout_bias_logic (
 
   logic       seq_clk, seq_rst_n, seq_sleep, wake;
   logic       boost_n, cal_n, ref_on_n, rst_ramp_n, az_n, samp_n, rampsel_n, line_n;
-  logic [7:0] trial;
-  logic       use_trial, keep, sleep, clear;
+  logic [7:0] trial_n;
+  logic       use_trial, sleep, clear;
   logic       pwr_next, outsel_next, rnd_next, done_next, fail_next;
 
   scout_bias_sequencer sequencer (
@@ -57,9 +57,8 @@ module scout_bias_logic (
       .samp_n      (samp_n),
       .rampsel_n   (rampsel_n),
       .line_n      (line_n),
-      .trial       (trial),
+      .trial_n     (trial_n),
       .use_trial   (use_trial),
-      .keep        (keep),
       .pwr_next    (pwr_next),
       .outsel_next (outsel_next),
       .rnd_next    (rnd_next),

@@ -23,9 +23,8 @@ module scout_bias_sequencer (
     output logic       samp_n,
     output logic       rampsel_n,
     output logic       line_n,
-    output logic [7:0] trial,
+    output logic [7:0] trial_n,
     output logic       use_trial,
-    output logic       keep,
     output logic       pwr_next,
     output logic       outsel_next,
     output logic       rnd_next,
@@ -102,7 +101,8 @@ module scout_bias_sequencer (
   logic       timed_out, timed_out_d;
   logic       failed_d;
   logic       en_seen_d;
-  logic       keep_d;
+  logic [7:0] trial;
+  logic       keep, keep_d;
   state_t     state_d;
   logic       granted, keep_bit;
 
@@ -317,8 +317,10 @@ module scout_bias_sequencer (
       : {pwr_held, outsel_held, rnd_held, done_held, fail_held};
 
   // code hand-over and power-down request
-  // The kept code is a latch open for the cycle after Finish, and it copies the trial code, so the
-  // decoder reads the trial code until that latch has closed; the power-down waits for both.
+  // The kept code is a latch open while a search runs and for the cycle after Finish, so the
+  // decoder reads the trial code through it; the power-down waits until it has closed.
+  assign trial_n = ~trial;
+
   logic sleep_d;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {keep, use_trial, sleep} <= 3'b000;

@@ -279,7 +279,7 @@ module scout_bias_logic_tb;
     pulse_en(1'b0);
     cycles(WakeCycles);
     check(!pwr && !cal && !done, "en falling mid-search sleeps");
-    check(code == 30, "aborted search keeps the old code");
+    check(code == trial && code != 30, "aborted search: the code pins show its last trial code");
     cycles(6);
     check_off("after an aborted search");
     target = 77;
