@@ -636,6 +636,12 @@ Final report stopped in the GUI
    and the flow's picture of the worst path hung. The pins' paths through
    ``clock_input/X`` are false.
 
+Flow stopped under make -j
+   Run from ``make -j4``, the stock flow took the jobserver with the
+   make flags and ran its steps out of order: the hold block stopped with no
+   rule for ``2_1_floorplan.sdc``. ``flow/run.sh`` now starts it without the
+   calling make's flags.
+
 Hold buffers in the hold block
    Six delay cells went onto the held flops' inputs from the sequencer,
    timed from 0 ns at the port. The sequencer now keeps its outputs 0.1 ns

@@ -13,8 +13,9 @@ run_block() {
   rm -rf "$work"
   mkdir -p "$work"
   local start=$SECONDS
-  make -C "$FLOW_HOME" "${args[@]}" finish > "$work/flow.log" 2>&1
-  make -C "$FLOW_HOME" "${args[@]}" "$results/6_final.cdl" >> "$work/flow.log" 2>&1
+  # the stock flow runs as a make of its own: under make -j its steps raced and it stopped
+  env -u MAKEFLAGS -u MFLAGS make -C "$FLOW_HOME" "${args[@]}" finish > "$work/flow.log" 2>&1
+  env -u MAKEFLAGS -u MFLAGS make -C "$FLOW_HOME" "${args[@]}" "$results/6_final.cdl" >> "$work/flow.log" 2>&1
   echo "flow_seconds = $((SECONDS - start))" > "$work/time.log"
 
   # cells of the routed layout by kind, and the flow's own by the prefix of their names
