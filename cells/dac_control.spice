@@ -1,10 +1,8 @@
 .subckt dac_driver vdd vss steer steer_b gate_on gate_off
-* narrow minimum-length nmos leak least in this kit, 70 of these inverters stay powered in hold
-XMsn steer_b steer steer_foot vss sg13_lv_nmos w=0.15u l=0.13u  ; stacked, off for each unselected cell in hold
-XMsf steer_foot steer vss vss sg13_lv_nmos w=0.15u l=0.13u
+* 70 of these inverters stay powered in hold, each with one device off
+XMsn steer_b steer vss vss sg13_hv_nmos w=0.3u l=0.45u  ; off for each unselected cell in hold; thick oxide leaks a hundredth of a thin one, and falls in 0.65 ns at slow
 XMsp steer_b steer vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off for each selected cell in hold, and a longer pmos leaks a tenth
-XMgn gate_off gate_on gate_foot vss sg13_lv_nmos w=0.15u l=0.13u  ; stacked, as XMsn
-XMgf gate_foot gate_on vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMgn gate_off gate_on vss vss sg13_hv_nmos w=0.3u l=0.45u  ; as XMsn
 XMgp gate_off gate_on vdd vdd sg13_lv_pmos w=0.15u l=2u  ; slow rise: the pull-down and guard wait until the gate switches are off, else they draw charge off the line through them
 .ends dac_driver
 

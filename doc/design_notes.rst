@@ -997,7 +997,7 @@ Hold current at fast against the plan's 2.7 uA
       * - Stacked nmos in both driver inverters, the ``pwr`` inverters' pmos
           at l = 0.5 um, and a booster of three units (47 nA) with 10.5 fF
         - 2.668 uA
-        - booster no
+        - booster no; the stacks gave way to thick oxide below
       * - The booster back at 63 nA
         - 2.696 uA
         - yes
@@ -1005,7 +1005,11 @@ Hold current at fast against the plan's 2.7 uA
         - 2.664 uA
         - yes
       * - Booster reference of two units mirrored twice
-        - 2.690 uA (1.285 uA at typ, 0.958 uA at slow)
+        - 2.690 uA
+        - yes
+      * - A thick-oxide nmos in each driver inverter in place of the stacked
+          pair, 70 devices fewer
+        - 2.684 uA (1.285 uA at typ, 0.958 uA at slow)
         - yes
 
    The 47 nA booster took ``done_settled`` at fast to +0.198% against 0.1%
