@@ -1066,11 +1066,12 @@ named ``clock_range_*`` run the calibration at 17.5 MHz, the low end of the
 clock range; every other bench runs at 20 MHz, its high end. No mismatch was
 run at the crossings.
 
-The table is from the run of 2026-12-21 on the design after the ``recal``,
-powered-down and hand-over changes (``make crossings``, 26 minutes on the
-machine's 8 cores, the drawn array extracted, worst of the three
-crossings). Earlier runs, on 2026-12-20 and on commit c9c6e4a, are
-superseded.
+The table is from the run of 2026-12-21 on the design of 1270f19, after the
+hold-current changes (``make crossings``, 7 minutes on the machine's 8 cores,
+the drawn array extracted, worst of the three crossings). The run before
+them, on the design after the ``recal``, powered-down and hand-over changes,
+gave the same figures within 0.02% and 0.5 deg but where noted; earlier runs
+are superseded.
 
 .. list-table::
    :header-rows: 1
@@ -1081,15 +1082,15 @@ superseded.
      - Where
    * - Calibrated output error at done
      - within 3%
-     - +2.43%
+     - +2.44%
      - slow_passive_fast
    * - Same, after ``recal`` from a running circuit
      - within 3%
-     - +2.43%, ``fail`` low
+     - +2.44%, ``fail`` low
      - slow_passive_fast
    * - Same, at 17.5 MHz
      - within 3%
-     - +2.42%
+     - +2.43%
      - slow_passive_fast
    * - Enable to done, at 20 and 17.5 MHz
      - 10 us
@@ -1097,19 +1098,19 @@ superseded.
      - fast_passive_slow
    * - Output at done against 3 us later
      - within 0.1%
-     - +0.20% (missed; +0.05% to +0.20% over the three)
+     - +0.21% (missed; +0.04% to +0.21% over the three; +0.20% before)
      - fast_passive_slow
    * - Array output 300 ns after the dump turns off
      - within 0.2%
-     - +0.14%, -0.12%
+     - +0.13%, -0.13% (+0.14%, -0.12% before)
      - fast_passive_slow, slow_passive_fast
    * - Output shift over the supply range
      - 1.5%
-     - 1.08%
+     - 1.10%
      - fast_passive_slow
    * - Output error 2 us after wake-up
      - 3%
-     - 0.31%
+     - 0.30%
      - fast_passive_slow
    * - ``fail`` with ``iref`` open, with ``vref`` at the supply
      - 1
@@ -1121,7 +1122,7 @@ superseded.
      - fast_passive_slow, fast_low
    * - Bias generator powered down
      - 10 nA
-     - 6.46 nA
+     - 6.49 nA
      - fast_passive_slow
    * - Ramp capacitance ratio, reset residue, leakage
      - 0.2%, 0.1%, 0.1%
@@ -1133,7 +1134,7 @@ superseded.
      - slow_passive_fast, fast_passive_slow
    * - Output regulation loop margin and settling
      - 60 deg, 200 ns
-     - 62.3 deg, 128 ns
+     - 62.8 deg, 127 ns
      - slow_passive_fast, fast_passive_slow
    * - Arbiter grants the first request, never both
      - pass

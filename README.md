@@ -77,7 +77,7 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 | en | in | rising edge calibrates, or wakes with a valid kept code; falling edge sleeps |
 | recal | in | a pulse starts a new calibration while enabled |
 | done, fail | out | the search or wake-up has ended; with done, fail marks a timeout or a code of 0 or 255 |
-| code[7:0] | out | kept code |
+| code[7:0] | out | the trial code while a search runs, then the kept code; valid with done |
 
 ## Results
 
