@@ -117,11 +117,23 @@ def logic_activity_power(circuit, folder, root, supply, kit):
     return report_total(report)
 
 
-def prepare(text, root, includes):
+def linked(match, root, folder):
+    """A project file named as $ROOT/PATH, linked into the run folder under a lower-case name:
+    ngspice lower-cases a model line, so an absolute path with capitals (a temporary clone's) is
+    not found."""
+    name = match[1].replace("/", "_").lower()
+    link = Path(folder, name)
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(Path(root, match[1]))
+    return f"./{name}"
+
+
+def prepare(text, root, includes, folder):
     """A deck of benches/ made ready to run in the run folder: the given files included after its
-    title line, and its own includes of project files pasted in with $ROOT set, as signoff does for a
-    deck; the logic's co-simulation finds its vvp through $ROOT. An include that is no project file
-    is left for ngspice to find in the run folder."""
+    title line, and its own includes of project files pasted in, each $ROOT/PATH in them linked into
+    the run folder, as signoff does for a deck; the logic's co-simulation finds its vvp so. An include
+    that is no project file is left for ngspice to find in the run folder."""
     lines = text.splitlines()
     body = []
     for line in lines[1:]:
@@ -129,7 +141,8 @@ def prepare(text, root, includes):
         if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
             path = Path(root, words[1])
             if path.is_file():
-                line = path.read_text().replace("$ROOT", str(root)).rstrip("\n")
+                line = re.sub(r"\$ROOT/([\w./-]+)", lambda match: linked(match, root, folder),
+                              path.read_text()).rstrip("\n")
         body.append(line)
     return "\n".join([lines[0]] + [f".include {name}" for name in includes] + body) + "\n"
 
@@ -137,7 +150,7 @@ def prepare(text, root, includes):
 def simulate(deck, folder, root, includes):
     """Run one deck of benches/ in the run folder; its log, or an error on any failure."""
     path = Path(folder, deck)
-    path.write_text(prepare(Path(root, "benches", deck).read_text(), root, includes))
+    path.write_text(prepare(Path(root, "benches", deck).read_text(), root, includes, folder))
     log_name = deck.replace(".sp", ".log")
     log = run(["ngspice", "-b", str(path)], folder, log_name)
     if re.search(r"^\s*(Error|error)\b|simulation aborted|timestep too small", log, re.M):

@@ -62,15 +62,26 @@ def test_sums_hold_not_reached_fails():
 
 
 def test_prepare_includes_after_the_title(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells/top.spice").write_text("X1 a b sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    root, folder = tmp_path / "Clone.AB", tmp_path / "run"
+    (root / "cells").mkdir(parents=True)
+    folder.mkdir()
+    (root / "cells/top.spice").write_text("X1 a b sim_args=[\"$ROOT/build/Logic.vvp\"]\n")
     text = "title line\n.include cells/top.spice\n.include /abs/file.inc\nR1 a b 1k\n.end\n"
-    ready = power.prepare(text, tmp_path, ["/run/header.spice"]).splitlines()
+    ready = power.prepare(text, root, ["/run/header.spice"], folder).splitlines()
     assert ready[0] == "title line"
     assert ready[1] == ".include /run/header.spice"
-    assert ready[2] == f"X1 a b sim_args=[\"{tmp_path}/build/x.vvp\"]"
+    assert ready[2] == "X1 a b sim_args=[\"./build_logic.vvp\"]"
     assert ready[3] == ".include /abs/file.inc"
-    assert power.prepare("title\n.include run.inc\n", tmp_path, []).splitlines()[1] == ".include run.inc"
+    assert (folder / "build_logic.vvp").readlink() == root / "build/Logic.vvp"
+    assert power.prepare("title\n.include run.inc\n", root, [], folder).splitlines()[1] == ".include run.inc"
+
+
+def test_prepare_links_again_over_an_old_link(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/top.spice").write_text("sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    for _ in range(2):
+        ready = power.prepare("t\n.include cells/top.spice\n", tmp_path, [], tmp_path)
+    assert ready.splitlines()[1] == "sim_args=[\"./build_x.vvp\"]"
 
 
 def test_main_without_environment_fails(monkeypatch):
