@@ -22,18 +22,14 @@ vdac_source dac_source 0 pwl(0 0 11n 0 12n {vdd} 20n {vdd} 21n 0
 rref ref_source req_ref 200
 rdac dac_source req_dac 200
 
-* powered through its switch, as in the circuit while calibrating
-vcal cal 0 {vdd}
-xswitch vdd 0 vdd_arb cal arbiter_switch
-
 * grants load two synchroniser flops each, about 5 fF with wiring
-xarbiter vdd_arb 0 req_ref req_dac gnt_ref gnt_dac arbiter
+xarbiter vdd 0 req_ref req_dac gnt_ref gnt_dac arbiter
 cgnt_ref gnt_ref 0 5f
 cgnt_dac gnt_dac 0 5f
 
 .control
 set num_threads=1
-save vdd vdd_arb gnt_ref gnt_dac
+save vdd gnt_ref gnt_dac
 tran 0.1n 110n
 * the smaller of the two grants at every point
 let both = (v(gnt_ref) + v(gnt_dac) - abs(v(gnt_ref) - v(gnt_dac))) / 2

@@ -38,8 +38,7 @@ Xcontrol vdd vss vgate vcas sum pwr pwr_b outsel rampsel cal gate_a gate_b gate_
 Xramps vdd vss ramp_ref ramp_dac iref vref vcas rst_ramp ref_on samp az ramps
 Xcmpa vdd vss ramp_ref vref req_ref az samp cal icmp_a comparator
 Xcmpb vdd vss ramp_dac vref req_dac az samp cal icmp_b comparator
-Xarb vdd_arb vss req_ref req_dac gnt_ref gnt_dac arbiter
-Xarb_switch vdd vss vdd_arb cal arbiter_switch
+Xarb vdd vss req_ref req_dac gnt_ref gnt_dac arbiter
 
 * estimated wire loads
 * The drawn array's extraction holds the gate line, the summing node and iout up to its edge, so their

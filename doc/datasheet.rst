@@ -13,7 +13,7 @@ search sets the code. At the final code the two slopes are equal, so the
 comparators' slope-dependent delay cancels. A rounding cell of half an LSB
 centres the error, the current is handed from ``ramp_dac`` to ``iout``, the
 unselected cells' gates are switched off the gate line, and the comparators,
-ramps, reference branch and arbiter power down. ``done`` rises once the output is
+ramps and reference branch power down. ``done`` rises once the output is
 within 0.1% of its final value.
 
 Block diagram

@@ -787,6 +787,14 @@ DNL loop lost its state
    bench sweeps one code value with a DC analysis and decodes its bits, which
    is also six times faster.
 
+Power and model benches lost the co-simulation in a clone with capitals
+   In a clean clone under ``/tmp/tmp.t60zqHc88E`` the power and model benches
+   stopped at once: their decks named the logic's vvp by its absolute path,
+   which ngspice lower-cased on the model line, and Icarus found no file. The
+   decks of signoff's own runs link it into the run folder. ``prepare`` in
+   ``benches/power.py`` now links every ``$ROOT`` path into the run folder
+   under a lower-case name and names the link.
+
 Hand-over
 ---------
 
@@ -928,7 +936,7 @@ Sign-off over its 30 minutes (open)
    (a digital clock, a higher DC iteration limit, slower clock edges); the
    aim stays unmet.
 
-Hold current at fast against the plan's 2.7 uA
+Hold current at fast against the plan's 2.7 uA (open)
    The revised plan budgets 2.3 uA for hold at fast and asks for 2.7 uA at
    most; the specification's limit is 3 uA. With the hold block as the flow
    leaves it the power bench reads 2.955 uA at fast (development run,
@@ -1001,15 +1009,18 @@ Hold current at fast against the plan's 2.7 uA
       * - The booster back at 63 nA
         - 2.696 uA
         - yes
-      * - The arbiter behind a switch on ``cal`` (``arbiter_switch``)
+      * - The arbiter behind a switch on ``cal``
         - 2.664 uA
-        - yes
+        - no, see below
       * - Booster reference of two units mirrored twice
         - 2.690 uA
         - yes
       * - A thick-oxide nmos in each driver inverter in place of the stacked
           pair, 70 devices fewer
         - 2.684 uA (1.285 uA at typ, 0.958 uA at slow)
+        - yes
+      * - The arbiter back on vdd
+        - 2.716 uA
         - yes
 
    The 47 nA booster took ``done_settled`` at fast to +0.198% against 0.1%
@@ -1024,11 +1035,23 @@ Hold current at fast against the plan's 2.7 uA
    With the latches open through the search, the code pins show the trial
    code while a search runs and the search's last trial after an aborted one,
    where they kept the old code before; ``done`` is low then, and the kept
-   code is valid only with it. The arbiter decides only while ``cal`` is high;
-   behind a thick-oxide switch with 1 pF on its supply its rows are met at
-   every corner (arbiter bench, development runs), and its grants fall to vss
-   while it is off, which the sequencer, off or clearing its grant
-   synchronisers outside the ramps, never reads.
+   code is valid only with it.
+
+   The arbiter decides only while ``cal`` is high, and behind a thick-oxide
+   switch with 1 pF on its supply its rows were met at every corner (arbiter
+   bench, development runs). In the local CI run of 4b61142 on a clean clone,
+   though, two of the ten slow mismatch calibrations and the slow ``recal``
+   stopped with 'timestep too small', each as both comparators fired within a
+   few picoseconds of each other, and ``method=gear`` or ``rshunt`` only moved
+   the stop. Sets of the ten slow mismatch calibrations, one change at a time
+   on the design before this work with the new hold block: the switch alone
+   stopped one of ten, the new switch drivers alone none, the booster's
+   four-unit reference among all the changes, switch included, three. The
+   switch was withdrawn, and
+   without it the ten and the slow ``recal`` run to the end (development
+   runs). The hold current at fast is 2.716 uA, 16 nA over the plan's
+   2.7 uA and within the specification's 3 uA; the steps above are the
+   attempts.
 
 Reference and supply
 --------------------

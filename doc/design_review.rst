@@ -138,9 +138,8 @@ the column says it is pending; pending items stand in ``signoff/pending``.
      - high
      - The sequencer is powered down in hold behind a thick-oxide header;
        a small always-on hold block keeps the code. The hold block's gates
-       sit in their least leaky states, the booster's reference is halved
-       and the arbiter is switched off with ``cal``, for the plan's 2.7 uA
-       at fast.
+       sit in their least leaky states and the booster's reference is
+       halved, toward the plan's 2.7 uA at fast.
      - Row ``hold_current`` at every corner, with the logic as kit cells.
    * - L4
      - The power bench stopped with 'timestep too small' at ``iref``; the
