@@ -173,7 +173,7 @@ reason and best figure.
 Power and current in each state
 -------------------------------
 
-From the local run of ``.ci/run`` on a clean clone of 7ade2cf (2026-12-21),
+From the local run of ``.ci/run`` on a clean clone of 29aba80 (2026-12-22),
 the drawn array extracted. The output's own 2 uA is not counted.
 
 .. list-table::
@@ -186,7 +186,7 @@ the drawn array extracted. The output's own 2 uA is not counted.
      - Source
    * - Calibrating, analog blocks, en to done
      - 50.6 uW
-     - 34.0 uW
+     - 34.1 uW
      - 73.3 uW
      - power bench, logic co-simulated
    * - Calibrating, logic read off the kit's typical Liberty
@@ -201,20 +201,20 @@ the drawn array extracted. The output's own 2 uA is not counted.
      - the logic as kit-cell transistors takes about three hours a calibration; with the Liberty
        figure above the whole is 124.7 uW against 170 uW
    * - Hold, clock running
-     - 1.326 uA
-     - 0.986 uA
-     - 2.956 uA
+     - 1.285 uA
+     - 0.958 uA
+     - 2.716 uA
      - power bench: analog blocks co-simulated, the hold block as the flow leaves it in kit-cell
-       transistors (23.3 nA, 2.7 nA and 0.999 uA of it), the header off
+       transistors (20.4 nA, 2.4 nA and 0.856 uA of it), the header off
    * - Sleep with a kept code, analog blocks
-     - 1.242 uA
-     - 0.933 uA
-     - 1.879 uA
+     - 1.208 uA
+     - 0.910 uA
+     - 1.787 uA
      - wake-up bench; the hold block adds its hold leakage above
    * - Powered down: bias generator; each comparator
-     - 0.21 nA; 3.6 nA
+     - 0.22 nA; 3.6 nA
      - 0.06 nA; 1.0 nA
-     - 6.49 nA; 9.20 nA
+     - 6.53 nA; 9.20 nA
      - block benches; the whole circuit powered down is not measured as one
 
 Curves
@@ -222,16 +222,16 @@ Curves
 
 Every plot but the model's and the layout's is drawn by ``make datasheet``
 (``doc/plots.py``) from the data files of one sign-off run, the local run of
-``.ci/run`` on a clean clone of 7ade2cf, named on the plot; the committed PNGs
-were made by ``python3 doc/plots.py RUN "local CI run of 7ade2cf" doc``. The
+``.ci/run`` on a clean clone of 29aba80, named on the plot; the committed PNGs
+were made by ``python3 doc/plots.py RUN "local CI run of 29aba80" doc``. The
 model's histogram is made by ``make model-accuracy`` and the layout's by
 ``make picture``.
 
 .. image:: calibration.png
 
-A calibration at typ: both ramps, the kept code and the output up to 0.5 us
-past ``done`` (dashed). The code pins show the kept code, which is loaded
-when the search ends.
+A calibration at typ: both ramps, the code pins and the output up to 0.5 us
+past ``done`` (dashed). The code pins show each trial code through the
+search and keep the final code after it.
 
 .. image:: linearity.png
 

@@ -114,7 +114,7 @@ def draw(run, label, out):
     ramps.set_ylabel("V")
     ramps.legend(loc="lower left", fontsize=8)
     code.step(cal["time_us"], cal["code"], where="post")
-    code.set_ylabel("kept code")
+    code.set_ylabel("code pins")
     current.plot(cal["time_us"], cal["iout_ua"])
     current.set_ylim(-0.5, 3)
     current.set_ylabel("iout, uA")

@@ -1,4 +1,4 @@
-.. made by doc/results.py from the local run of .ci/run on a clean clone of 7ade2cf (2026-12-21, 8 cores, 2,894 s)
+.. made by doc/results.py from the local run of .ci/run on a clean clone of 29aba80 (2026-12-22, 8 cores, 1,498 s)
 
 .. list-table::
    :header-rows: 1
@@ -14,33 +14,33 @@
    * - Calibrated output error against iref/10, typical corner
      - -3 to 3
      - %
-     - -0.2323
+     - -0.2109
      - typ
-     - -0.2323 to -0.2323
+     - -0.2109 to -0.2109
      - extracted array
      - met
    * - Calibrated output error against iref/10, every corner
      - -3 to 3
      - %
-     - 0.8924
+     - 0.9119
      - slow
-     - -0.2323 to 0.8924
+     - -0.2109 to 0.9119
      - extracted array
      - met
    * - Calibrated output error under mismatch, every corner
      - -3 to 3
      - %
-     - 1.005
-     - fast sample 8
-     - -0.5544 to 1.005
+     - 0.6935
+     - fast sample 10
+     - -0.5677 to 0.6935
      - extracted array
      - met
    * - Calibrated output error under mismatch (stretch)
      - -1.5 to 1.5
      - %
-     - 1.005
-     - fast sample 8
-     - -0.5544 to 1.005
+     - 0.6935
+     - fast sample 10
+     - -0.5677 to 0.6935
      - extracted array
      - met (stretch)
    * - Enable to done
@@ -62,25 +62,25 @@
    * - DNL of the array under mismatch
      - at most 0.9
      - LSB
-     - 0.6806
+     - 0.6807
      - slow sample 6
-     - 0.1849 to 0.6806
+     - 0.1849 to 0.6807
      - extracted array
      - met
    * - Output error 2 us after wake-up, against its final value
      - at most 3
      - %
-     - 0.4593
+     - 0.4554
      - slow
-     - 0.1175 to 0.4593
+     - 0.1135 to 0.4554
      - extracted array
      - met
    * - Output shift over 1.08 to 1.32 V, code held from 1.2 V
      - at most 1.5
      - %
-     - 0.8066
+     - 0.8012
      - fast
-     - 0.01874 to 0.8066
+     - 0.01974 to 0.8012
      - extracted array
      - met
    * - Power during calibration
@@ -94,17 +94,17 @@
    * - Supply current after calibration, output current excluded
      - at most 3
      - uA
-     - 2.956
+     - 2.716
      - fast
-     - 0.9858 to 2.956
+     - 0.9583 to 2.716
      - extracted array
      - met
    * - Bias generator start-up, supply ramp or enable to within 5% of final
      - at most 2
      - us
-     - 1.483
+     - 1.486
      - fast
-     - 1.339 to 1.483
+     - 1.312 to 1.486
      - schematic
      - met
    * - Phase margin of the bias generator loop
@@ -118,9 +118,9 @@
    * - Model against transistors, calibrated output
      - at most 1
      - %
-     - 0.1234
+     - 0.1154
      - typ
-     - 0.1234 to 0.1234
+     - 0.1154 to 0.1154
      - extracted array
      - met
    * - Failures of the logic's self-checking bench around the model
@@ -150,17 +150,17 @@
    * - Worst setup or hold slack, slow corner, 5% derate
      - at least 0
      - ns
-     - 0.1744
+     - 0.1924
      - typ
-     - 0.1744 to 0.1744
+     - 0.1924 to 0.1924
      - logic or flow
      - met
    * - Worst setup or hold slack, fast corner, 5% derate
      - at least 0
      - ns
-     - 0.0292
+     - 0.047
      - typ
-     - 0.0292 to 0.0292
+     - 0.047 to 0.047
      - logic or flow
      - met
    * - fail with the reference current missing
@@ -182,9 +182,9 @@
    * - Output error at the second done after a recal pulse from the running circuit
      - -3 to 3
      - %
-     - 0.819
+     - 0.8296
      - slow
-     - -0.1702 to 0.819
+     - -0.1566 to 0.8296
      - extracted array
      - met
    * - fail after a recal pulse from the running circuit
@@ -198,25 +198,25 @@
    * - Output error from the ramp capacitance ratio, with every load
      - -0.2 to 0.2
      - %
-     - -0.1468
+     - -0.1454
      - slow
-     - -0.1468 to 0.0238
+     - -0.1454 to 0.0238
      - extracted array
      - met
    * - Output error from reset injection and IR drop, the difference of the two ramps
      - -0.1 to 0.1
      - %
-     - -0.008098
+     - -0.008058
      - typ
-     - -0.008098 to 0.0002705
+     - -0.008058 to 0.0002705
      - extracted array
      - met
    * - Output error from ramp leakage, the difference per farad of the two ramps
      - -0.1 to 0.1
      - %
-     - 0.01473
+     - 0.01472
      - fast
-     - -9.088e-06 to 0.01473
+     - -9.021e-06 to 0.01472
      - extracted array
      - met
    * - Comparator delay at 0.8 V/us
@@ -302,25 +302,25 @@
    * - Bias generator supply current powered down
      - at most 10
      - nA
-     - 6.493
+     - 6.531
      - fast
-     - 0.05672 to 6.493
+     - 0.05544 to 6.531
      - schematic
      - met
    * - Phase margin of the array's output regulation loop, worst of cascodes A and B at codes 64 and 255
      - at least 60
      - deg
-     - 62.06
+     - 62.47
      - fast
-     - 62.06 to 65.37
+     - 62.47 to 65.9
      - extracted array
      - met
    * - Output settling to 0.1% after a 0.4 V step on iout
      - at most 200
      - ns
-     - 132.4
+     - 130.4
      - slow
-     - 115.6 to 132.4
+     - 119.5 to 130.4
      - extracted array
      - met
    * - Arbiter grants the first of two requests 50 ps apart, reference first
@@ -358,25 +358,25 @@
    * - Array output 300 ns after the dump turns off, against its value 2.5 us later
      - -0.2 to 0.2
      - %
-     - -0.2401
+     - -0.2445
      - slow
-     - -0.2401 to 0.1184
+     - -0.2445 to 0.1071
      - extracted array
      - missed (pending)
    * - Model's calibrated output error against iref/10, on the parameters of the model bench
      - -3 to 3
      - %
-     - -0.2941
+     - -0.2725
      - typ
-     - -0.2941 to -0.2941
+     - -0.2725 to -0.2725
      - extracted array
      - met
    * - Output at done against its value 3 us later
      - -0.1 to 0.1
      - %
-     - 0.09709
+     - 0.08172
      - fast
-     - -0.06077 to 0.09709
+     - -0.06957 to 0.08172
      - extracted array
      - met
    * - DNL of the drawn array alone, extracted, under mismatch
