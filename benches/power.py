@@ -123,8 +123,7 @@ def linked(match, root, folder):
     not found."""
     name = match[1].replace("/", "_").lower()
     link = Path(folder, name)
-    if link.is_symlink() or link.exists():
-        link.unlink()
+    link.unlink(missing_ok=True)
     link.symlink_to(Path(root, match[1]))
     return f"./{name}"
 

@@ -1,7 +1,7 @@
 .subckt bias_gen vdd vss pwr boost cal ibias_dac vcas icmp_a icmp_b amplifier_out mirror_gate
 
 * control inverters
-XMpwr_p power_low pwr vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in hold
+XMpwr_p power_low pwr vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in hold, and a longer pmos leaks a tenth
 XMpwr_n power_low pwr vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMboost_p boost_low boost vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMboost_n boost_low boost vss vss sg13_lv_nmos w=0.15u l=0.13u

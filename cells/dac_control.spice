@@ -59,7 +59,7 @@ Xdrv_rnd vdd vss rnd rnd_b grnd grnd_b dac_driver
 
 * sleep pull-down driver
 XMpwn pwr_b pwr vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMpwp pwr_b pwr vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in hold
+XMpwp pwr_b pwr vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; off in hold, as XMsp
 
 * sum regulation
 * A unit's current rises about 0.5% for each 10 mV on its drain, even at L = 10 um, so the selected

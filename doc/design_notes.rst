@@ -989,7 +989,8 @@ Hold current at fast against the plan's 2.7 uA (open)
    closed ``dlhq`` storing a low level 14.9 nA with its input low and 21.7 nA
    with it high.
    The steps below are development runs of the power bench at fast
-   (2026-12-21), in order, each on top of the last.
+   (2026-12-21; analog blocks schematic, the drawn array extracted, the hold
+   block as routed), in order, each on top of the last.
 
    .. list-table::
       :header-rows: 1
