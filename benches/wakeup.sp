@@ -1,11 +1,11 @@
-wakeup: calibrate, sleep with the gate line discharged, wake with the kept code
+wakeup: calibrate, sleep with the kept code, wake without a search
 .include cells/scout_bias.spice
 .include benches/stimulus.inc
 * every source starts at zero and the supply ramps in 50 ns, so the run needs no operating point,
 * which fails for some mismatch samples at the slow corner
 .param vlogic={vdd}
 
-* sleep at 10.5 us for 0.5 us: the gate line is pulled to vss in sleep, so any sleep starts the same
+* sleep at 10.5 us for 0.5 us; a longer sleep gives a larger error at wake-up
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Iref iref 0 pwl(0 0 100n 0 150n 20u)
 Vrefsrc vref_src 0 pwl(0 0 50n {vdd-0.4})

@@ -65,7 +65,7 @@ Ports
      - ramp threshold, vdd - 0.4 V
    * - ``clk``
      - in
-     - free-running clock, 17.5 to 20 MHz
+     - free-running clock, 20 MHz
    * - ``rst_n``
      - in
      - asynchronous reset; clears the kept code
@@ -104,7 +104,7 @@ the source impedance given.
      - -20 to 85 C
      -
    * - Clock
-     - 17.5 to 20 MHz, uninterrupted through a calibration
+     - 20 MHz, uninterrupted through a calibration
      - 200 Ohm, 1 ns edges
    * - ``iref``
      - 20 uA (the model covers 18 to 22 uA)
@@ -119,9 +119,11 @@ the source impedance given.
      - logic levels at vdd
      - 200 Ohm, 1 ns edges
 
-The clock's upper end is set by the power-up, 40 cycles that must last 2 us;
-its lower end by enable to done within 10 us with the slowest legal ramps. A
-stopped or interrupted clock during a calibration is not detected.
+The clock is 20 MHz, the most that the power-up allows: its 40 cycles must
+last 2 us. Enable to done stays within 10 us at 20 MHz at every locked
+corner; a slower clock lengthens the search, and at 17.5 MHz enable to done
+misses 10 us at the slow corner. A stopped or interrupted clock during a
+calibration is not detected.
 
 Calibration sequence
 --------------------
@@ -153,7 +155,9 @@ the next edge: 8.4 to 9.1 us at 20 MHz over the locked corners. A ``recal``
 from a running circuit first holds ``pwr`` low for 4 cycles, so every search
 starts from power-down. With a valid kept code, ``en`` wakes in 1 to 2 cycles
 without a search: the bias stays up in sleep and only the output cascode
-settles.
+settles. The kept code is not corrected for a change of temperature since its
+calibration, so the output drifts with the unit current; a ``recal`` restores
+it.
 
 Results
 -------
@@ -246,7 +250,7 @@ The output against its voltage with the calibrated code held, swept at
 .. image:: wakeup.png
 
 A wake-up with the kept code after 0.5 us of sleep; the row reads the output
-2 us after ``en`` (dashed).
+2 us after ``en`` (dashed). A longer sleep gives a larger error.
 
 .. image:: model_accuracy.png
 
@@ -273,6 +277,8 @@ What is not covered
 - Noise: ngspice's devices are silent in transient, and the output's noise is
   not estimated.
 - A stopped or interrupted clock during a calibration is not detected.
+- A change of temperature after calibration: the kept code is not corrected,
+  and the output drifts with the unit current until a ``recal``.
 - The powered-down current of the whole circuit is not measured as one; the
   blocks' figures are.
 - The model leaves out the bias generator's start-up shape, the boost, the

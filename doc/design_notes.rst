@@ -318,19 +318,18 @@ power down; the reset and the clamps come first, the header half a cycle
 later, and the clock stops on that falling edge. An ``en`` or ``recal`` edge
 therefore acts one to two cycles later than with a logic that is always on.
 
-The sequence counts cycles, so it supports a clock between about 17.5 and
-20 MHz.
-The power-up of 40 cycles must last 2 us, which sets the upper end. The
-timeout counts a grant that arrives within 16 cycles of the release, which
-covers the slowest legal reference ramp (0.44 us, with 40 ns of comparator
-delay) up to 33 MHz. The early check flags a reference comparator that fires
-within 4 cycles of the release; that never flags a crossing at 0.33 us above
-12 MHz and always flags one before 0.1 us (0.14 us with the comparator)
-below 28 MHz. Enable to done takes about 101 cycles plus the eight ramps,
-each rounded up to the next edge, and with the slowest legal ramps it stays
-within 10 us down to about 17.5 MHz. A stopped or interrupted clock is not detected: the
-ramps keep running without it, and telling that apart from a slow ramp would
-need a timer that does not count the clock.
+The sequence counts cycles and runs on a 20 MHz clock, the most that the
+power-up allows: its 40 cycles must last 2 us. The timeout counts a grant
+that arrives within 16 cycles of the release, which covers the slowest legal
+reference ramp (0.44 us, with 40 ns of comparator delay) up to 33 MHz. The
+early check flags a reference comparator that fires within 4 cycles of the
+release; that never flags a crossing at 0.33 us above 12 MHz and always
+flags one before 0.1 us (0.14 us with the comparator) below 28 MHz. Enable
+to done takes about 101 cycles plus the eight ramps, each rounded up to the
+next edge; it stays within 10 us at 20 MHz at every locked corner, and at
+17.5 MHz it misses 10 us at the slow corner. A stopped or interrupted clock
+is not detected: the ramps keep running without it, and telling that apart
+from a slow ramp would need a timer that does not count the clock.
 
 ngspice froze at the first change of a 52-bit output
    The Icarus interface of ``d_cosim`` keeps each Verilog port in one 32-bit
@@ -1094,9 +1093,9 @@ crossings of the ranges that the locked corners leave out: fast_low (ff,
 1.08 V, 85 C, best-case passives), slow_passive_fast (ss, 1.08 V, -20 C,
 best-case passives) and fast_passive_slow (ff, 1.32 V, 85 C, worst-case
 passives). The slow and cold crossing is the locked slow corner. The rows
-named ``clock_range_*`` run the calibration at 17.5 MHz, the low end of the
-clock range; every other bench runs at 20 MHz, its high end. No mismatch was
-run at the crossings.
+named ``clock_range_*`` run the calibration at 17.5 MHz at the three
+crossings only; every other bench runs at 20 MHz. No mismatch was run at the
+crossings.
 
 The table is from the run of 2026-12-21 on the design of 1270f19, after the
 hold-current changes, with the arbiter then behind its switch, since
@@ -1175,11 +1174,11 @@ are superseded.
      - all
 
 The calibration's error grows to +2.4% at slow_passive_fast, within 3% but
-well outside the 1.5% stretch, and 17.5 MHz leaves 10 ns of the 10 us to
-``done`` at fast_passive_slow, so the stated clock range has no margin at its
-low end. The rows held at the typical corner alone (comparator on-current,
-bias generator hold current) exceed their typical-corner budgets at the fast
-crossings by design, since the bias follows the corners: 10.0 uA and
+well outside the 1.5% stretch. At 17.5 MHz the worst of the three crossings,
+fast_passive_slow, leaves 10 ns of the 10 us to ``done``; the slow corner,
+not a crossing, misses 10 us at that clock. The rows held at the typical
+corner alone (comparator on-current, bias generator hold current) exceed
+their typical-corner budgets at the fast crossings by design, since the bias follows the corners: 10.0 uA and
 0.49 uA.
 
 Array layout

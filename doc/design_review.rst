@@ -177,12 +177,11 @@ the column says it is pending; pending items stand in ``signoff/pending``.
      - The clock stopped for 5 us in a ramp: the search ended 8.5% low
        with ``fail`` low.
      - low
-     - The clock range is stated from the cycle counts, about 17.5 to
-       20 MHz (design notes, Logic), and calibration needs the clock
-       uninterrupted; a stopped clock is not detected.
-     - Crossing rows ``clock_range_error`` and ``clock_range_time`` at
-       17.5 MHz (``make crossings``, design notes): +2.42% and 9.99 us at
-       worst.
+     - The clock is stated as 20 MHz (design notes, Logic), and
+       calibration needs it uninterrupted; a stopped clock is not detected.
+     - Every whole-circuit bench at 20 MHz; crossing rows
+       ``clock_range_error`` and ``clock_range_time`` at 17.5 MHz, at the
+       three crossings only (``make crossings``, design notes).
    * - P1
      - A check on the first grant fails good parts: a DAC ramp legally
        crosses at 0.24 us on a trial of 1.5 times the target.

@@ -88,6 +88,15 @@ def margin(row, value):
     return min(sides)
 
 
+# what a bench holds that the locked row's title leaves out
+CONDITIONS = {"wakeup": "after 0.5 us of sleep"}
+
+
+def title(row):
+    about = row.get("about", row["name"])
+    return f"{about} ({CONDITIONS[row['name']]})" if row["name"] in CONDITIONS else about
+
+
 def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -105,7 +114,7 @@ def judge(row, values, pending, bench=None):
         status += " (stretch)"
     elif not met and row["name"] in pending:
         status += " (pending)"
-    return {"about": row.get("about", row["name"]), "limit": limit_text(row), "unit": row.get("unit", ""),
+    return {"about": title(row), "limit": limit_text(row), "unit": row.get("unit", ""),
             "worst": f"{worst[1]:.4g}", "where": worst[0], "range": f"{least:.4g} to {greatest:.4g}",
             "view": ", ".join(views), "status": status}
 
@@ -134,7 +143,7 @@ def table(runs, pending):
             if row["name"] in found:
                 lines.append(judge(row, found[row["name"]], pending, benches.get(row["figure"].split(".")[0])))
             else:
-                lines.append({"about": row.get("about", row["name"]), "limit": limit_text(row),
+                lines.append({"about": title(row), "limit": limit_text(row),
                               "unit": row.get("unit", ""), "worst": "none", "where": "", "range": "",
                               "view": "", "status": "not measured (pending)" if row["name"] in pending
                               else "not measured"})

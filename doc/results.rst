@@ -67,7 +67,7 @@
      - 0.1849 to 0.6807
      - extracted array
      - met
-   * - Output error 2 us after wake-up, against its final value
+   * - Output error 2 us after wake-up, against its final value (after 0.5 us of sleep)
      - at most 3
      - %
      - 0.4554

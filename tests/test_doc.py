@@ -161,3 +161,9 @@ def test_view_names():
         results.view("gds", None)
     # a deck that includes the top level for its logic alone holds no array
     assert results.view("schematic", {"name": "logic_cosim", "deck": "benches/logic_cosim.sp"}) == "schematic"
+
+
+def test_wakeup_row_names_its_sleep():
+    row = {"name": "wakeup", "about": "Output error 2 us after wake-up", "max": 3}
+    assert results.title(row) == "Output error 2 us after wake-up (after 0.5 us of sleep)"
+    assert results.title({"name": "gain", "about": "Gain"}) == "Gain"

@@ -35,7 +35,9 @@ valid, the bias generator and the array's gate line stay biased in sleep, so
 the next `en` wakes without a search and without a boost, and only the output
 cascode has to settle. A code is valid only after a search
 that ended without `fail`; any other `en` calibrates, and a sleep without a
-valid code powers everything down.
+valid code powers everything down. The kept code is not corrected for a
+change of temperature since its calibration, so the output drifts with the
+unit current; a `recal` restores it.
 
 Beside the transistors, `model/scout_bias_model.sv` is a timed, real-number
 model of the analog blocks around the logic itself, with the IP's ports, for a
@@ -72,7 +74,7 @@ iref --[ref cascode]--+-- 10C --+-- ramp_ref --[cmp A]--+
 | iout | analog out | sinks 2 uA after calibration into 0.4 to 0.8 V |
 | iref | analog in | the bench sinks 20 uA from it; parked at vss while the reference branch is off |
 | vref | analog in | ramp threshold, vdd - 0.4 V |
-| clk | in | 20 MHz, free-running; the sequence allows about 17.5 to 20 MHz; calibration needs it uninterrupted, and a stopped clock is not detected |
+| clk | in | 20 MHz, free-running; calibration needs it uninterrupted, and a stopped clock is not detected |
 | rst_n | in | asynchronous reset, clears the kept code |
 | en | in | rising edge calibrates, or wakes with a valid kept code; falling edge sleeps |
 | recal | in | a pulse starts a new calibration while enabled |
@@ -95,8 +97,9 @@ closest to, or furthest past, its limit. Every item that is not met or not
 built stands in `signoff/pending` with its figure. That run ended `SIGNOFF
 OPEN` for the whole circuit, whose open rows are `cal_power` (not measured
 with the logic as transistors) and `handover_settle` (-0.24% at slow against
-0.2%), and `SIGNOFF PASS` for the drawn array. The crossing runs, with both
-ends of the clock range, are in the design notes (Crossing runs).
+0.2%), and `SIGNOFF PASS` for the drawn array. The crossing runs, with a
+calibration at 17.5 MHz beside the 20 MHz of every bench, are in the design
+notes (Crossing runs).
 
 <!-- results: made by doc/results.py -->
 Made by `doc/results.py` from the local run of .ci/run on a clean clone of 29aba80 (2026-12-22, 8 cores, 1,498 s).
@@ -110,7 +113,7 @@ Made by `doc/results.py` from the local run of .ci/run on a clean clone of 29aba
 | Enable to done | at most 10 | us | 9.075 | slow | 8.425 to 9.075 | extracted array | met |
 | Enable to done (stretch) | at most 5 | us | 9.075 | slow | 8.425 to 9.075 | extracted array | missed (stretch) |
 | DNL of the array under mismatch | at most 0.9 | LSB | 0.6807 | slow sample 6 | 0.1849 to 0.6807 | extracted array | met |
-| Output error 2 us after wake-up, against its final value | at most 3 | % | 0.4554 | slow | 0.1135 to 0.4554 | extracted array | met |
+| Output error 2 us after wake-up, against its final value (after 0.5 us of sleep) | at most 3 | % | 0.4554 | slow | 0.1135 to 0.4554 | extracted array | met |
 | Output shift over 1.08 to 1.32 V, code held from 1.2 V | at most 1.5 | % | 0.8012 | fast | 0.01974 to 0.8012 | extracted array | met |
 | Power during calibration | at most 170 | uW | none |  |  |  | not measured (pending) |
 | Supply current after calibration, output current excluded | at most 3 | uA | 2.716 | fast | 0.9583 to 2.716 | extracted array | met |
@@ -165,7 +168,7 @@ with pytest and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 | `make calibrate` | builds the logic and runs one calibration of the whole circuit at the typical corner, printing the error, the time to done, the code and fail |
 | `make layout` | draws the DAC array in Magic (`layout/dac_array.tcl`, the kit's device generators) into `build/layout` |
 | `make extract` | extracts the drawn array (`signoff extract`) and writes the reduced view that the whole-circuit benches simulate (`layout/reduce_extracted.py`) |
-| `make crossings` | the block and whole-circuit benches at the crossings of the ranges and at both ends of the clock range, outside CI; results in the design notes |
+| `make crossings` | the block and whole-circuit benches at the crossings of the ranges, and a calibration there at 17.5 MHz, outside CI; results in the design notes |
 | `make picture` | redraws `doc/dac_array.png` from that layout with KLayout |
 | `make flow` | both logic blocks through the kit's stock OpenROAD flow (`flow/run.sh`), routed and timed at slow and fast, into `build/flow` |
 | `make logic-bench` | the logic's self-checking bench and reset test around the model, in Icarus |
