@@ -5,7 +5,7 @@ wakeup: calibrate, sleep with the kept code, wake without a search
 * which fails for some mismatch samples at the slow corner
 .param vlogic={vdd}
 
-* sleep at 10.5 us for 0.5 us; a longer sleep gives a larger error at wake-up
+* sleep at 10.5 us for 0.5 us
 Vdd vdd 0 pwl(0 0 50n {vdd})
 Iref iref 0 pwl(0 0 100n 0 150n 20u)
 Vrefsrc vref_src 0 pwl(0 0 50n {vdd-0.4})

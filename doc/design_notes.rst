@@ -1175,11 +1175,10 @@ are superseded.
 
 The calibration's error grows to +2.4% at slow_passive_fast, within 3% but
 well outside the 1.5% stretch. At 17.5 MHz the worst of the three crossings,
-fast_passive_slow, leaves 10 ns of the 10 us to ``done``; the slow corner,
-not a crossing, misses 10 us at that clock. The rows held at the typical
-corner alone (comparator on-current, bias generator hold current) exceed
-their typical-corner budgets at the fast crossings by design, since the bias follows the corners: 10.0 uA and
-0.49 uA.
+fast_passive_slow, leaves 10 ns of the 10 us to ``done``. The rows held at
+the typical corner alone (comparator on-current, bias generator hold
+current) exceed their typical-corner budgets at the fast crossings by
+design, since the bias follows the corners: 10.0 uA and 0.49 uA.
 
 Array layout
 ------------

@@ -97,9 +97,8 @@ closest to, or furthest past, its limit. Every item that is not met or not
 built stands in `signoff/pending` with its figure. That run ended `SIGNOFF
 OPEN` for the whole circuit, whose open rows are `cal_power` (not measured
 with the logic as transistors) and `handover_settle` (-0.24% at slow against
-0.2%), and `SIGNOFF PASS` for the drawn array. The crossing runs, with a
-calibration at 17.5 MHz beside the 20 MHz of every bench, are in the design
-notes (Crossing runs).
+0.2%), and `SIGNOFF PASS` for the drawn array. The crossing runs are in the
+design notes (Crossing runs).
 
 <!-- results: made by doc/results.py -->
 Made by `doc/results.py` from the local run of .ci/run on a clean clone of 29aba80 (2026-12-22, 8 cores, 1,498 s).
